@@ -1,0 +1,89 @@
+channel: pt_channel with pt_ctrl in d_cosim, two calibrations and eight frames
+* The whole channel on transistors with its controller in the loop.
+*   1.0 us   1 fC pulse with EN low: baseline and 1 fC peak at this corner;
+*            the threshold is set to that peak (baseline + 1 fC) at 2.4 us.
+*   2.6 us   10 fC pulse with EN low: no hit may show.
+*   4.0 us   EN rises: quiet calibration (code_quiet).
+*   5.5 us   EN falls; 6.0 us EN rises again, with a 10 fC pulse timed so
+*            that the shaper peaks during the MSB comparisons (code_disturbed).
+*   7.5 us   eight 1 us frames: 2 fC, 2 fC, 0, 0, 2 fC, 0, 2 fC, 0.
+* meas.frames reads channel.dat and channel.sched; the deck prints idd_ua, the
+* mean supply current over two empty frames with the clock running.
+.param vdd=1.2
+.param tw=5n                  $ detector current pulse width, 1 ns edges
+.param i1={1f/(tw-1n)}        $ current of a 1 fC pulse
+.param tf0=7.5u               $ first frame
+.param tpos=0.1u              $ pulse position inside a frame
+
+vdd vdd 0 {vdd}
+iref vdd iref dc 5u
+ciref iref 0 0.5p
+cdet det 0 1p
+vdm dsrc det dc 0
+* 1 fC, then 10 fC with EN low, then 10 fC on the MSB decision of the second calibration.
+iqa 0 dsrc pwl(0 0 1u 0 {1u+1n} {i1} {1u+tw-1n} {i1} {1u+tw} 0
++ 2.6u 0 {2.6u+1n} {10*i1} {2.6u+tw-1n} {10*i1} {2.6u+tw} 0
++ 6.1u 0 {6.1u+1n} {10*i1} {6.1u+tw-1n} {10*i1} {6.1u+tw} 0)
+* The frames: 2 fC in frames 0, 1, 4 and 6.
+iqf 0 dsrc pwl(0 0
++ {tf0+0u+tpos} 0 {tf0+0u+tpos+1n} {2*i1} {tf0+0u+tpos+tw-1n} {2*i1} {tf0+0u+tpos+tw} 0
++ {tf0+1u+tpos} 0 {tf0+1u+tpos+1n} {2*i1} {tf0+1u+tpos+tw-1n} {2*i1} {tf0+1u+tpos+tw} 0
++ {tf0+4u+tpos} 0 {tf0+4u+tpos+1n} {2*i1} {tf0+4u+tpos+tw-1n} {2*i1} {tf0+4u+tpos+tw} 0
++ {tf0+6u+tpos} 0 {tf0+6u+tpos+1n} {2*i1} {tf0+6u+tpos+tw-1n} {2*i1} {tf0+6u+tpos+tw} 0)
+* Threshold through 10 kOhm with 1 pF at the pin; set from the measured 1 fC peak.
+vvth vthsrc 0 dc 0.9
+rvth vthsrc vth 10k
+cvth vth 0 1p
+* 40 MHz clock and EN with 200 ps edges through 50 Ohm.
+vclk clksrc 0 pulse(0 {vdd} 10n 200p 200p 12.3n 25n)
+rclk clksrc clk 50
+ven ensrc 0 pwl(0 0 4u 0 {4u+200p} {vdd} 5.5u {vdd} {5.5u+200p} 0 6u 0 {6u+200p} {vdd})
+ren ensrc en 50
+xch vdd 0 det iref vth clk en hit cal_done trim4 trim3 trim2 trim1 trim0 pt_channel
+* Each output drives its next stage, a kit buffer.
+xlh  hitb  hit      vdd 0 sg13g2_buf_1
+xlc  cdb   cal_done vdd 0 sg13g2_buf_1
+xl4  t4b   trim4    vdd 0 sg13g2_buf_1
+xl3  t3b   trim3    vdd 0 sg13g2_buf_1
+xl2  t2b   trim2    vdd 0 sg13g2_buf_1
+xl1  t1b   trim1    vdd 0 sg13g2_buf_1
+xl0  t0b   trim0    vdd 0 sg13g2_buf_1
+
+.control
+save v(xch.xafe.shp) v(hit) v(cal_done) v(en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vth) v(vdd) i(vdd)
+stop when time > 2.4u
+tran 1n 15.5u
+meas tran baseline avg v(xch.xafe.shp) from=0.7u to=0.95u
+meas tran peak1 max v(xch.xafe.shp) from=1u to=2.3u
+let vthv = peak1
+alter vvth dc = $&vthv
+delete all
+resume
+let q1_mv = (peak1-baseline)*1000
+print q1_mv
+meas tran idd_avg avg i(vdd) from=9.5u to=11.5u
+let idd_ua = -idd_avg*1e6
+print idd_ua
+let vddv = v(vdd)[length(v(vdd))-1]
+echo vdd $&vddv > channel.sched
+echo period 25e-9 >> channel.sched
+echo en_rise 4.0001e-6 >> channel.sched
+echo en_rise 6.0001e-6 >> channel.sched
+let k = 0
+let expect = vector(8)
+let expect[0] = 1
+let expect[1] = 1
+let expect[4] = 1
+let expect[6] = 1
+while k < 8
+  let ts = 7.5e-6 + k*1e-6
+  let te = ts + 1e-6
+  let ex = expect[k]
+  echo frame $&ts $&te $&ex >> channel.sched
+  let k = k + 1
+end
+linearize v(hit) v(cal_done) v(en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xch.xafe.shp)
+wrdata channel.dat v(hit) v(cal_done) v(en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata channel_shp.dat v(xch.xafe.shp)
+.endc
+.end

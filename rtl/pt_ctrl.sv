@@ -1,0 +1,148 @@
+// pt_ctrl: calibration controller of the pace-tally channel.
+//
+// On each synchronised rise of EN the controller trims the discriminator by a
+// successive approximation over TRIM[4:0], each bit decided by a majority of
+// three comparisons while CAL holds both preamplifier inputs on VREF. Then it
+// releases the inputs, waits for them to settle on SHP and VTH, and raises
+// CAL_DONE; only from then on does the registered decision reach HIT.
+//
+// Timing (one CLK period = 25 ns at 40 MHz):
+//   - comp (the discriminator's DOUT, decided on the CLK/CK rise and held by
+//     its SR latch) is captured on the CLK fall, half a cycle after the
+//     decision, so a new decision can never race the capture (hold margin).
+//   - Everything else works on the CLK rise.
+//   - EN is asynchronous: low clears every register at once (asynchronous
+//     assert); a clock edge seen with EN low clears them too, so no register
+//     stays unknown even when no reset edge is ever seen. EN high is passed
+//     through a two-flop synchroniser before the sequence starts.
+//
+// Sequence after the synchronised rise (edge E0):
+//   E0        CAL = 1 (inputs on VREF, half-step cell on), VREF_FAST still 1
+//   E4        VREF_FAST = 0 (reference filter back in), then 4 more cycles
+//   E8        bit 4: trial code 10000
+//   per bit   trial set on edge B0; the decision made on B0 is stale and the
+//             one made on B1 falls in the settling cycle: both are ignored;
+//             the decisions made on B2, B3, B4 are counted; on B5 the bit is
+//             kept if at least two of them were 1 (trip point still below
+//             zero), and the next trial bit is set on the same edge
+//   E33       last bit decided, CAL = 0
+//   E37       CAL_DONE = 1 (4 cycles for the inputs to settle on SHP, VTH)
+// With the synchroniser (E0 is the third CLK rise after EN rises) CAL_DONE
+// rises 39 to 40 cycles after EN.
+
+`timescale 1ns/1ps
+
+module pt_ctrl (
+    input  logic       clk,
+    input  logic       en,        // asynchronous; low = reset
+    input  logic       comp,      // discriminator decision (DOUT)
+    output logic       hit,       // registered decision, 0 while CAL_DONE = 0
+    output logic       cal_done,
+    output logic       cal,       // preamp inputs on VREF, half-step cell on
+    output logic       vref_fast, // VREF filter bypassed
+    output logic [4:0] trim
+);
+
+    localparam logic [4:0] TRIM_MID = 5'b10000;  // reset code, mid-scale
+
+    typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, RELEASE} state_t;
+    // DONE is IDLE with cal_done = 1: the state register needs only four codes.
+
+    logic       en_s1, en_s2;   // EN synchroniser
+    logic       comp_q;         // decision captured on the CLK fall
+    state_t     state;
+    logic [2:0] cnt;            // SETTLE: 0..7; SEARCH: cycle in the bit 0..4; RELEASE: 0..3
+    logic [2:0] bit_i;          // bit under trial, 4..0
+    logic [1:0] ones;           // counted decisions that were 1
+
+    // Two-flop synchroniser with asynchronous reset.
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            en_s1 <= 1'b0;
+            en_s2 <= 1'b0;
+        end else begin
+            en_s1 <= 1'b1;
+            en_s2 <= en_s1;
+        end
+    end
+
+    // Capture of the decision on the CLK fall (half a cycle after CK rises).
+    always_ff @(negedge clk or negedge en) begin
+        if (!en) comp_q <= 1'b0;
+        else     comp_q <= comp;
+    end
+
+    // Majority of three: two counted ones already, or one and this one.
+    logic keep;
+    assign keep = ones[1] | (ones[0] & comp_q);
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            state     <= IDLE;
+            cnt       <= 3'd0;
+            bit_i     <= 3'd4;
+            ones      <= 2'd0;
+            trim      <= TRIM_MID;
+            cal       <= 1'b0;
+            vref_fast <= 1'b1;
+            cal_done  <= 1'b0;
+            hit       <= 1'b0;
+        end else begin
+            // HIT takes the decision only after CAL_DONE was already 1 on the
+            // previous edge, so HIT is never 1 while CAL_DONE is 0.
+            hit <= cal_done & comp_q;
+
+            case (state)
+                IDLE: begin
+                    if (en_s2 && !cal_done) begin
+                        state <= SETTLE;
+                        cnt   <= 3'd0;
+                        cal   <= 1'b1;
+                    end
+                end
+
+                SETTLE: begin
+                    cnt <= cnt + 3'd1;
+                    if (cnt == 3'd3) vref_fast <= 1'b0;
+                    if (cnt == 3'd7) begin
+                        state <= SEARCH;
+                        cnt   <= 3'd0;
+                        bit_i <= 3'd4;
+                        ones  <= 2'd0;
+                        trim  <= TRIM_MID;
+                    end
+                end
+
+                SEARCH: begin
+                    cnt <= cnt + 3'd1;
+                    // cnt 2 and 3: count the decisions made on B2 and B3.
+                    if ((cnt == 3'd2 || cnt == 3'd3) && comp_q) ones <= ones + 2'd1;
+                    if (cnt == 3'd4) begin
+                        // Third counted decision (made on B4): keep or clear.
+                        if (!keep) trim[bit_i] <= 1'b0;
+                        cnt  <= 3'd0;
+                        ones <= 2'd0;
+                        if (bit_i == 3'd0) begin
+                            state <= RELEASE;
+                            cal   <= 1'b0;
+                        end else begin
+                            bit_i            <= bit_i - 3'd1;
+                            trim[bit_i - 1]  <= 1'b1;
+                        end
+                    end
+                end
+
+                RELEASE: begin
+                    cnt <= cnt + 3'd1;
+                    if (cnt == 3'd3) begin
+                        state    <= IDLE;
+                        cal_done <= 1'b1;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

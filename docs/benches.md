@@ -13,8 +13,8 @@ form makes the post exit non-zero: it never prints a figure it did not measure.
 | noise | `noise_spec.dat` | `wrdata noise_spec.dat onoise_spectrum`: f, output noise (V/rtHz) at the shaper output | enc_e (1 kHz to 1 GHz) |
 | trim | `trip_code00.dat`, `trip_code16.dat`, `trip_code31.dat` | one line per probe: INP - VTH (V), decision (0 or 1) | range_mv, step_mv |
 | offset | `trip_untrimmed.dat`, `trip_trimmed.dat` | as for trim | untrimmed_mv, trimmed_mv (magnitudes) |
-| frames | `frames.dat`, `frames.sched` | `wrdata frames.dat v(dout)`: t, v; schedule: one line per frame: t_start t_end expected(0/1) | errors |
-| channel | `channel.dat`, `channel.sched` | wrdata of hit, cal_done, en, trim4..trim0 (t, v pairs); schedule as frames, plus the lines `en_rise t`, `vdd v` | cal_done_cycles, missed_hits, false_hits, early_hits, code_quiet, code_disturbed |
+| frames | `frames.dat`, `frames.sched` | `wrdata frames.dat v(dout)`: t, v; schedule: a line `vdd V`, then one line per frame `frame t_start t_end expected` (expected 0 or 1) | errors |
+| channel | `channel.dat`, `channel.sched` | wrdata of hit, cal_done, en, trim4..trim0 (t, v pairs); schedule: `vdd V`, `period T`, one `en_rise T` per enable in order, then the frames as above | cal_done_cycles, missed_hits, false_hits, early_hits, code_quiet, code_disturbed (the deck itself prints idd_ua) |
 
 The trip point is the midpoint between the highest probe that decided 0 and the
 lowest that decided 1; probes that contradict each other (a 1 below a 0) are an
