@@ -1,0 +1,62 @@
+shaper_loop: shaper feedback loop gain by Middlebrook's double injection (.ac)
+* pt_shaper is its two parts, OTA (pt_shaper_ota) and passive network
+* (pt_shaper_net: C1, Rpz, R1, R2, C2), with the loop opened on the wire from
+* the OTA output to R2 || C2: a series voltage source vinj (network side +,
+* OTA side -) and a shunt current source iinj into the OTA side. Its real
+* neighbours stay on: pt_bias, pt_csa driving the network from the 1 pF
+* detector, and pt_disc loading the OTA output.
+*   Tv = -v(ota)/v(net)          with the voltage injected
+*   Ti = i(ota side)/i(net side) with the current injected
+*   T  = (Tv Ti - 1)/(Tv + Ti + 2)
+* Prints ugf_mhz (|T| = 1) and pm_deg = 180 + phase(T) there, and the loop
+* gain at 1/(2 pi tau) = 0.8 MHz (t_tau).
+* The block's own file is included for its two parts (pt_shaper itself is not
+* instantiated here).
+.include ../cells/pt_shaper.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref dc 5u
+ciref iref 0 0.5p
+xlo lo vdd 0 sg13g2_tielo
+xhi hi vdd 0 sg13g2_tiehi
+
+xbias vdd 0 iref lo ib_csa ib_sh ib_pre vref vgf pt_bias
+xcsa  vdd 0 det csa vref vgf ib_csa pt_csa
+* pt_shaper, opened: OTA output "shp", network side "net"
+xota  vdd 0 vg vref shp ib_sh pt_shaper_ota
+vinj  net shp dc 0 ac 0
+iinj  0 shp dc 0 ac 0
+xnet  csa vg net vgf 0 pt_shaper_net
+xdisc vdd 0 shp vth vref lo lo hi lo lo lo lo ib_pre dout pt_disc
+xbout doutb dout vdd 0 sg13g2_buf_1
+cdet det 0 1p
+vvth vthsrc 0 dc 0.48
+rvth vthsrc vth 10k
+cvth vth 0 1p
+
+.control
+save v(shp) v(net) i(vinj)
+alter vinj acmag=1
+alter iinj acmag=0
+ac dec 40 1k 2g
+let va = v(shp)
+let vf = v(net)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 1k 2g
+let tv = -ac1.va/ac1.vf
+let ifb = -i(vinj)
+let iamp = 1 + i(vinj)
+let ti = iamp/ifb
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let tmag = mag(t)
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph at=ugf
+meas ac t_tau find tmag at=8e5
+let ugf_mhz = ugf/1e6
+let pm_deg = 180 + phu
+print ugf_mhz pm_deg
+.endc
+.end
