@@ -9,6 +9,8 @@ channel: pt_channel with pt_ctrl in d_cosim, two calibrations and eight frames
 *   7.5 us   eight 1 us frames: 2 fC, 2 fC, 0, 0, 2 fC, 0, 2 fC, 0.
 * meas.frames reads channel.dat and channel.sched; the deck prints idd_ua, the
 * mean supply current over two empty frames with the clock running.
+.include ../cells/pt_afe.spice
+.include ../cells/pt_channel.spice
 .param vdd=1.2
 .param tw=5n                  $ detector current pulse width, 1 ns edges
 .param i1={1f/(tw-1n)}        $ current of a 1 fC pulse
@@ -70,7 +72,7 @@ echo period 25e-9 >> channel.sched
 echo en_rise 4.0001e-6 >> channel.sched
 echo en_rise 6.0001e-6 >> channel.sched
 let k = 0
-let expect = vector(8)
+let expect = 0*vector(8)
 let expect[0] = 1
 let expect[1] = 1
 let expect[4] = 1

@@ -4,6 +4,7 @@ frames: pt_afe at trim code 16, threshold at the 1 fC peak, eight 1 us frames
 * set to that peak (baseline + 1 fC) in the same run; then eight frames of 1 us
 * carry 2 fC, 2 fC, 0, 0, 2 fC, 0, 2 fC, 0. meas.frames counts the frames whose
 * decision is wrong.
+.include ../cells/pt_afe.spice
 .param vdd=1.2
 .param tq1=1u        $ the 1 fC pulse
 .param tset=2.4u     $ threshold set here
@@ -36,10 +37,10 @@ cvth vth 0 1p
 vclk clksrc 0 pulse(0 {vdd} 10n 200p 200p 12.3n 25n)
 rclk clksrc clkin 50
 xbck ck clkin vdd 0 sg13g2_buf_4
-* Fixed code 16, CAL and VREF_FAST low, from kit tie cells.
+* Fixed code 16 and CAL low, from kit tie cells.
 xhi t4 vdd 0 sg13g2_tiehi
 xlo lo vdd 0 sg13g2_tielo
-xafe vdd 0 det iref vth ck lo lo t4 lo lo lo lo dout pt_afe
+xafe vdd 0 det iref vth ck lo t4 lo lo lo lo dout pt_afe
 * DOUT drives its next stage, a kit buffer.
 xbout doutb dout vdd 0 sg13g2_buf_1
 cdoutb doutb 0 5f
@@ -60,7 +61,7 @@ print q1_mv
 let vddv = v(vdd)[length(v(vdd))-1]
 echo vdd $&vddv > frames.sched
 let k = 0
-let expect = vector(8)
+let expect = 0*vector(8)
 let expect[0] = 1
 let expect[1] = 1
 let expect[4] = 1

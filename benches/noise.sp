@@ -12,10 +12,10 @@ ciref iref 0 0.5p
 xlo lo vdd 0 sg13g2_tielo
 xhi hi vdd 0 sg13g2_tiehi
 
-xbias vdd 0 iref lo ib_csa ib_sh ib_pre vref vgf pt_bias
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf pt_bias
 xcsa  vdd 0 det csa vref vgf ib_csa pt_csa
 xsh   vdd 0 csa shp vref vgf ib_sh pt_shaper
-xdisc vdd 0 shp vth vref lo lo hi lo lo lo lo ib_pre dout pt_disc
+xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
 
 cdet det 0 1p

@@ -27,13 +27,13 @@ xbcc clkc clkin vdd 0 sg13g2_buf_1
 ven ensrc 0 dc 0
 ren ensrc enin 50
 xben eni enin vdd 0 sg13g2_buf_1
-xbias vdd 0 iref vref_fast ib_csa ib_sh ib_pre vref vgf pt_bias
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf pt_bias
 * The CSA and shaper bias outputs end on their blocks' PMOS diodes.
 xdc ib_csa ib_csa vdd vdd sg13_lv_pmos w=4u l=2u
 xds ib_sh ib_sh vdd vdd sg13_lv_pmos w=2u l=2u
-xdisc vdd 0 inp vth vref ck cal t4 t3 t2 t1 t0 ib_pre dout pt_disc
+xdisc vdd 0 inp vth vcal ck cal t4 t3 t2 t1 t0 ib_pre dout pt_disc
 xbcmp comp dout vdd 0 sg13g2_buf_1
-xctrl vdd 0 clkc eni comp hit cal_done cal vref_fast t4 t3 t2 t1 t0 pt_ctrl
+xctrl vdd 0 clkc eni comp hit cal_done cal t4 t3 t2 t1 t0 pt_ctrl
 xlh hitb hit vdd 0 sg13g2_buf_1
 xlc cdb cal_done vdd 0 sg13g2_buf_1
 

@@ -1,8 +1,7 @@
 pulse: bias, CSA, shaper and discriminator load; 1 fC into a 1 pF detector
 * The detector is a 1 pF capacitor at DET with a 5 ns current pulse of 1 fC
 * (0.2 uA, 0.5 ns edges) into it through a 0 V ammeter. The shaper output drives
-* pt_disc (trim code 16, CAL low, CK low from kit tie cells); VREF_FAST low, so
-* VREF is filtered as in a measurement. Writes pulse.dat (t, v(shp), t, idet);
+* pt_disc (trim code 16, CAL low, CK low from kit tie cells). Writes pulse.dat (t, v(shp), t, idet);
 * meas.pulse prints gain_mv_fc, peaking_ns and baseline_v.
 
 vdd vdd 0 {vdd}
@@ -13,10 +12,10 @@ ciref iref 0 0.5p
 xlo lo vdd 0 sg13g2_tielo
 xhi hi vdd 0 sg13g2_tiehi
 
-xbias vdd 0 iref lo ib_csa ib_sh ib_pre vref vgf pt_bias
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf pt_bias
 xcsa  vdd 0 det csa vref vgf ib_csa pt_csa
 xsh   vdd 0 csa shp vref vgf ib_sh pt_shaper
-xdisc vdd 0 shp vth vref lo lo hi lo lo lo lo ib_pre dout pt_disc
+xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout pt_disc
 * DOUT drives a kit buffer
 xbout doutb dout vdd 0 sg13g2_buf_1
 

@@ -3,18 +3,23 @@
 * IREF (5 uA, into the pin) sets every current. The IB_* pins are sunk:
 * each block ends its pin on its own PMOS diode and mirrors from it.
 *   IB_CSA 10 uA, IB_SH 5 uA, IB_PRE 5 uA.
-* VREF = IREF copy x rppd (~0.45 V), buffered by a unity-gain OTA (VREFU),
+* VREF = IREF copy x rppd (~0.45 V), buffered by a unity-gain OTA (VCAL),
 * then low-pass filtered by a pseudo-resistor (four Rf devices in parallel on
 * VGF, ~40 MOhm at Vds = 0) into 3 pF cmim: pole near 1.3 kHz, so the buffer
-* and the rppd noise sit far below the shaper band. VREF_FAST high shorts
-* the filter with an NMOS switch, so VREF follows the buffer (~90 ns from a
-* 0.2 V error to 1 mV at typical).
-* VGF: replica of the Rf device (9 copies, sources on VREFU, held saturated)
+* and the rppd noise sit far below the shaper band. VREF feeds only the CSA and
+* shaper reference inputs: the CSA repeats any step on it with its noise gain,
+* 1 + CT/Cf ~ 20, so nothing switches on this node. Its power-up settling sets
+* the least time from a valid supply to EN (benches/powerup.sp).
+* VCAL: the buffer output, a pin: the same reference unfiltered and at low
+* impedance, for the discriminator's calibration switches: their charge lands
+* here, never on VREF. It differs from VREF by the gate leakage drop across the
+* filter (a few mV), a common-mode shift the discriminator rejects.
+* VGF: replica of the Rf device (9 copies, sources on VCAL, held saturated)
 * fed a nA current from a ratio chain off IREF: each Rf copy resting at Vds = 0
 * then conducts gds = I_copy/UT (weak inversion), ~150 MOhm at 27 C; it follows
 * UT/IREF at every corner.
 * No self-biased loop: no start-up circuit is needed.
-.subckt pt_bias VDD VSS IREF VREF_FAST IB_CSA IB_SH IB_PRE VREF VGF
+.subckt pt_bias VDD VSS IREF IB_CSA IB_SH IB_PRE VREF VCAL VGF
 
 * ---- NMOS reference: IREF into a long diode (Vgs ~0.45 V at 5 uA) ----
 * unit = 2 um x 4 um finger; L = 4 um for matching and output resistance.
@@ -42,14 +47,14 @@ xrr    vr VSS VSS rppd w=1u l=313u b=0
 
 * ---- buffer OTA: PMOS pair 2 x 15 uA, NMOS mirror, unity gain ----
 * pair wide (weak inversion) with bulks on their source (no body effect):
-* the tail keeps Vds ~0.15 V at slow. gm ~0.37 mS: ~20 MHz on the 3 pF filter
-* cap while VREF_FAST is high, 10 V/us slew.
+* the tail keeps Vds ~0.15 V at slow. gm ~0.37 mS into ~100 fF: the
+* discriminator's switch charge on VCAL settles within a few ns.
 xmb1   bm   vr    bt bt sg13_lv_pmos w=60u l=0.5u ng=12
-xmb2   VREFU VREFU bt bt sg13_lv_pmos w=60u l=0.5u ng=12
+xmb2   VCAL VCAL bt bt sg13_lv_pmos w=60u l=0.5u ng=12
 xmb3   bm   bm    VSS VSS sg13_lv_nmos w=6u l=2u ng=3
-xmb4   VREFU bm   VSS VSS sg13_lv_nmos w=6u l=2u ng=3
-* output pole for the filter-off case (only the switch and the replica load it)
-xcb    VREFU VSS cap_cmim w=8u l=8u
+xmb4   VCAL bm   VSS VSS sg13_lv_nmos w=6u l=2u ng=3
+* output pole: holds VCAL against the calibration switches' charge
+xcb    VCAL VSS cap_cmim w=8u l=8u
 
 * ---- VREF filter: four Rf devices in parallel on VGF, 3 pF to VSS ----
 * The gates of the PMOS pairs on VREF leak 40-80 pA each (gate-overlap
@@ -57,16 +62,12 @@ xcb    VREFU VSS cap_cmim w=8u l=8u
 * 4 x 0.17 nA of forward current at Vds = 0, ~40 MOhm, pole ~1.3 kHz.
 * Its current noise sqrt(2q(I + 2 IF)) on 3 pF lies at ~7 nV/rtHz at 100 kHz,
 * falling as 1/f through the shaper band.
-xmf1   VREFU VGF VREF VSS sg13_lv_nmos w=0.3u l=4u
-xmf2   VREFU VGF VREF VSS sg13_lv_nmos w=0.3u l=4u
-xmf3   VREFU VGF VREF VSS sg13_lv_nmos w=0.3u l=4u
-xmf4   VREFU VGF VREF VSS sg13_lv_nmos w=0.3u l=4u
+xmf1   VCAL VGF VREF VSS sg13_lv_nmos w=0.3u l=4u
+xmf2   VCAL VGF VREF VSS sg13_lv_nmos w=0.3u l=4u
+xmf3   VCAL VGF VREF VSS sg13_lv_nmos w=0.3u l=4u
+xmf4   VCAL VGF VREF VSS sg13_lv_nmos w=0.3u l=4u
 xcf    VREF VSS cap_cmim w=44.7u l=44.7u
 
-* ---- fast settling: NMOS switch across the filter ----
-* VREF_FAST is a CMOS level; Vgs >= 0.6 V at 0.45 V gives ~400 Ohm. NMOS only:
-* an off PMOS would leak ~30 pA (gate and nwell junction) into VREF at 85 C.
-xmsn   VREFU VREF_FAST VREF VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * ---- VGF: nA chain off IREF, then the Rf replica ----
 * Ratios from identical unit fingers only (parallel units in the diode, series
@@ -96,20 +97,20 @@ xmc5e  c5e  c3   VSS VSS sg13_lv_nmos w=1u l=4u
 xmc6   c5   c5   VDD VDD sg13_lv_pmos w=1u l=4u
 xmc7a  rd   c5   c7b VDD sg13_lv_pmos w=1u l=4u
 xmc7b  c7b  c5   VDD VDD sg13_lv_pmos w=1u l=4u
-* replica: 9 copies of the Rf device, gate VGF, sources on VREFU, 1.56 nA in
+* replica: 9 copies of the Rf device, gate VGF, sources on VCAL, 1.56 nA in
 * all: 0.17 nA each -> Rf = UT/0.17 nA ~ 150 MOhm at 27 C.
 * The drain rd drives the follower xmfo, so the replica sits at
 * Vds = Vgs + Vgs(xmfo) and stays saturated even at fast and 85 C, where the
 * replica's own Vgs is only ~30 mV (a plain diode would then be in triode).
-xmr1   rd VGF VREFU VSS sg13_lv_nmos w=0.3u l=4u
-xmr2   rd VGF VREFU VSS sg13_lv_nmos w=0.3u l=4u
-xmr3   rd VGF VREFU VSS sg13_lv_nmos w=0.3u l=4u
-xmr4   rd VGF VREFU VSS sg13_lv_nmos w=0.3u l=4u
-xmr5   rd VGF VREFU VSS sg13_lv_nmos w=0.3u l=4u
-xmr6   rd VGF VREFU VSS sg13_lv_nmos w=0.3u l=4u
-xmr7   rd VGF VREFU VSS sg13_lv_nmos w=0.3u l=4u
-xmr8   rd VGF VREFU VSS sg13_lv_nmos w=0.3u l=4u
-xmr9   rd VGF VREFU VSS sg13_lv_nmos w=0.3u l=4u
+xmr1   rd VGF VCAL VSS sg13_lv_nmos w=0.3u l=4u
+xmr2   rd VGF VCAL VSS sg13_lv_nmos w=0.3u l=4u
+xmr3   rd VGF VCAL VSS sg13_lv_nmos w=0.3u l=4u
+xmr4   rd VGF VCAL VSS sg13_lv_nmos w=0.3u l=4u
+xmr5   rd VGF VCAL VSS sg13_lv_nmos w=0.3u l=4u
+xmr6   rd VGF VCAL VSS sg13_lv_nmos w=0.3u l=4u
+xmr7   rd VGF VCAL VSS sg13_lv_nmos w=0.3u l=4u
+xmr8   rd VGF VCAL VSS sg13_lv_nmos w=0.3u l=4u
+xmr9   rd VGF VCAL VSS sg13_lv_nmos w=0.3u l=4u
 * follower: rd -> VGF, 625 nA from a 4-unit stack off IREF (as stage 1)
 xmfo   VDD  rd   VGF VSS sg13_lv_nmos w=4u l=1u
 xmfb1  VGF  IREF fb2 VSS sg13_lv_nmos w=2u l=4u
@@ -125,5 +126,5 @@ xcg    VGF VSS cap_cmim w=14u l=14u
 * estimated wire loads
 cw_vref  VREF  VSS 30f
 cw_vgf   VGF   VSS 30f
-cw_vrefu VREFU VSS 10f
+cw_vcal  VCAL  VSS 10f
 .ends pt_bias

@@ -4,14 +4,14 @@
 * ngspice's d_cosim; its bridges read and drive kit cells only.
 .include ../rtl/pt_ctrl_cosim.spice
 .subckt pt_channel VDD VSS DET IREF VTH CLK EN HIT CAL_DONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xafe  VDD VSS DET IREF VTH CK CAL VREF_FAST T4 T3 T2 T1 T0 DOUT pt_afe
+xafe  VDD VSS DET IREF VTH CK CAL T4 T3 T2 T1 T0 DOUT pt_afe
 * Input pins.
 xbck  CK   CLK  VDD VSS sg13g2_buf_4   $ latch clock: drives the latch tail and reset devices
 xbckc CLKC CLK  VDD VSS sg13g2_buf_1   $ controller clock
 xben  ENI  EN   VDD VSS sg13g2_buf_1
 xbcmp COMP DOUT VDD VSS sg13g2_buf_1   $ DOUT into the logic
 * Controller: outputs come from its own kit buffers.
-xctrl VDD VSS CLKC ENI COMP HITI CDI CAL VREF_FAST T4 T3 T2 T1 T0 pt_ctrl
+xctrl VDD VSS CLKC ENI COMP HITI CDI CAL T4 T3 T2 T1 T0 pt_ctrl
 * Output pins.
 xbhit HIT      HITI VDD VSS sg13g2_buf_2
 xbcd  CAL_DONE CDI  VDD VSS sg13g2_buf_2
@@ -23,7 +23,6 @@ xbt0  TRIM0    T0   VDD VSS sg13g2_buf_1
 * Estimated wire loads between the analog top and the logic, ~100 um each.
 cw_comp COMP VSS 20f
 cw_cal  CAL  VSS 20f
-cw_vf   VREF_FAST VSS 20f
 cw_t4   T4   VSS 20f
 cw_t3   T3   VSS 20f
 cw_t2   T2   VSS 20f

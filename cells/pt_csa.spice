@@ -43,7 +43,14 @@ xmpb  IB   IB   VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
 * Without the filter the diode's and pt_bias's noise, x18 in the tail, reaches
 * IN through the pair's Cgs (IN and VREF see unequal impedances): ~55 e-.
 xrpr  pgr  pgr  IB  VDD sg13_lv_pmos w=1u l=1u
-xrps  pgr  vbd  VSS VSS sg13_lv_nmos w=0.4u l=16u
+xrps  pgr  vsd  VSS VSS sg13_lv_nmos w=0.4u l=16u
+* The replica's sink takes its gate from IB alone (xmps 1/20 of the IB diode,
+* ~0.5 uA, into a diode of xrps's length at the same density): with its gate on
+* vbd it would need the tail on, which needs pg pulled down, which needs this
+* current; from a supply ramp that loop held the tail off for milliseconds at
+* slow. Now pg follows IB as soon as pt_bias sinks the IB current.
+xmps  vsd  IB   VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xmsd  vsd  vsd  VSS VSS sg13_lv_nmos w=2.2u l=16u
 xrpg  IB   pgr  pg  VDD sg13_lv_pmos w=0.15u l=20u
 xcpg  VDD  pg   cap_cmim w=36.5u l=36.5u
 * tail 180 uA = 18 x the diode; moderate inversion, Vds >= 0.15 V at slow

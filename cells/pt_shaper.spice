@@ -114,7 +114,12 @@ xmpb  IB   IB   VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
 * replica gate and 2 pF, as in pt_csa; the diode's noise, x12 in the tail,
 * would reach VG through the pair's Cgs
 xrpr  pgr  pgr  IB  VDD sg13_lv_pmos w=1u l=1u
-xrps  pgr  vcs  VSS VSS sg13_lv_nmos w=0.15u l=30u
+xrps  pgr  vsd  VSS VSS sg13_lv_nmos w=0.15u l=30u
+* The replica's sink takes its gate from IB alone (xmps 1/20 of the IB diode,
+* ~0.25 uA, into a diode of xrps's length at the same density), not from vcs,
+* which needs pg: no loop to hold the tail off after a supply ramp.
+xmps  vsd  IB   VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xmsd  vsd  vsd  VSS VSS sg13_lv_nmos w=0.38u l=30u
 xrpg  IB   pgr  pg  VDD sg13_lv_pmos w=0.15u l=20u
 xcpg  VDD  pg   cap_cmim w=36.5u l=36.5u
 * tail 60 uA = 12 x the diode; wide for Vdsat ~0.1 V (Vds ~0.14 V at slow)

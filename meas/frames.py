@@ -125,6 +125,9 @@ def channel_figures(t, hit, cal_done, trims, sched):
     missed, false = frame_hits(t, hit, sched["frames"], vdd)
     hit_rises = crossings(t, hit, 0.5 * vdd, rising=True)
     early = int(np.count_nonzero(hit_rises < done[-1])) + (1 if hit[0] > 0.5 * vdd else 0)
+    first_frame = min(t0 for t0, _, _ in sched["frames"])
+    if first_frame < done[-1]:
+        raise MeasError(f"the first frame starts at {first_frame:g} s, before the last CAL_DONE rise at {done[-1]:g} s")
     quiet = trim_code(t, trims, done[0] + 0.5 * period, vdd)
     disturbed = trim_code(t, trims, done[-1] + 0.5 * period, vdd)
     return [

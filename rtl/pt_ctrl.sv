@@ -2,7 +2,7 @@
 //
 // On each synchronised rise of EN the controller trims the discriminator by a
 // successive approximation over TRIM[4:0], each bit decided by a majority of
-// three comparisons while CAL holds both preamplifier inputs on VREF. Then it
+// three comparisons while CAL holds both preamplifier inputs on the reference. Then it
 // releases the inputs, waits for them to settle on SHP and VTH, and raises
 // CAL_DONE; only from then on does the registered decision reach HIT.
 //
@@ -17,8 +17,8 @@
 //     through a two-flop synchroniser before the sequence starts.
 //
 // Sequence after the synchronised rise (edge E0):
-//   E0        CAL = 1 (inputs on VREF, half-step cell on), VREF_FAST still 1
-//   E4        VREF_FAST = 0 (reference filter back in), then 4 more cycles
+//   E0        CAL = 1 (inputs on VCAL, half-step cell on); 8 cycles for
+//             the preamp inputs to settle on VCAL
 //   E8        bit 4: trial code 10000
 //   per bit   trial set on edge B0; the decision made on B0 is stale and the
 //             one made on B1 falls in the settling cycle: both are ignored;
@@ -38,8 +38,7 @@ module pt_ctrl (
     input  logic       comp,      // discriminator decision (DOUT)
     output logic       hit,       // registered decision, 0 while CAL_DONE = 0
     output logic       cal_done,
-    output logic       cal,       // preamp inputs on VREF, half-step cell on
-    output logic       vref_fast, // VREF filter bypassed
+    output logic       cal,       // preamp inputs on VCAL, half-step cell on
     output logic [4:0] trim
 );
 
@@ -84,7 +83,6 @@ module pt_ctrl (
             ones      <= 2'd0;
             trim      <= TRIM_MID;
             cal       <= 1'b0;
-            vref_fast <= 1'b1;
             cal_done  <= 1'b0;
             hit       <= 1'b0;
         end else begin
@@ -103,7 +101,6 @@ module pt_ctrl (
 
                 SETTLE: begin
                     cnt <= cnt + 3'd1;
-                    if (cnt == 3'd3) vref_fast <= 1'b0;
                     if (cnt == 3'd7) begin
                         state <= SEARCH;
                         cnt   <= 3'd0;

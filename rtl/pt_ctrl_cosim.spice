@@ -12,20 +12,19 @@
 * - d_cosim: 300 ps output delay, the clock-to-Q of a kit flip-flop.
 * - dac_bridge: 100 ps ramps into the buffer inputs.
 * Pin loads: each input is loaded as a flip-flop input pin plus its local wire.
-.subckt pt_ctrl VDD VSS CLK EN COMP HIT CAL_DONE CAL VREF_FAST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt pt_ctrl VDD VSS CLK EN COMP HIT CAL_DONE CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 .model pt_ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 .model pt_ctrl_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pt_ctrl_cosim.vvp"] delay=300p
 .model pt_ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 ain  [CLK EN COMP] [d_clk d_en d_comp] pt_ctrl_in
-* First node of each vector is its MSB: {clk, en, comp} -> {hit, cal_done, cal, vref_fast, trim[4:0]}.
-actl [d_clk d_en d_comp] [d_hit d_done d_cal d_vf d_t4 d_t3 d_t2 d_t1 d_t0] pt_ctrl_vl
-aout [d_hit d_done d_cal d_vf d_t4 d_t3 d_t2 d_t1 d_t0]
-+    [a_hit a_done a_cal a_vf a_t4 a_t3 a_t2 a_t1 a_t0] pt_ctrl_out
+* First node of each vector is its MSB: {clk, en, comp} -> {hit, cal_done, cal, trim[4:0]}.
+actl [d_clk d_en d_comp] [d_hit d_done d_cal d_t4 d_t3 d_t2 d_t1 d_t0] pt_ctrl_vl
+aout [d_hit d_done d_cal d_t4 d_t3 d_t2 d_t1 d_t0]
++    [a_hit a_done a_cal a_t4 a_t3 a_t2 a_t1 a_t0] pt_ctrl_out
 * Output buffers: the controller's outputs as kit standard-cell drives.
 xb_hit  HIT       a_hit  VDD VSS sg13g2_buf_1
 xb_done CAL_DONE  a_done VDD VSS sg13g2_buf_1
 xb_cal  CAL       a_cal  VDD VSS sg13g2_buf_1
-xb_vf   VREF_FAST a_vf   VDD VSS sg13g2_buf_1
 xb_t4   TRIM4     a_t4   VDD VSS sg13g2_buf_1
 xb_t3   TRIM3     a_t3   VDD VSS sg13g2_buf_1
 xb_t2   TRIM2     a_t2   VDD VSS sg13g2_buf_1

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import assert_fails, figures, pwl, write_wrdata
+from meas import MeasError
 from meas.frames import channel_figures, frame_hits
 
 VDD = 1.2
@@ -134,6 +135,13 @@ def test_channel_worse_enable(cycles):
     assert f["cal_done_cycles"] == pytest.approx(45.0, abs=0.05)
     assert (f["missed_hits"], f["false_hits"], f["early_hits"]) == (1, 1, 1)
     assert (f["code_quiet"], f["code_disturbed"]) == (12, 13)
+
+
+def test_channel_frames_before_cal_done_fail():
+    t, hit, cal_done, en, trims, sched = channel_case()
+    sched["frames"][0] = (2.9e-6, sched["frames"][0][1], 1)
+    with pytest.raises(MeasError):
+        channel_figures(t, hit, cal_done, trims, sched)
 
 
 def test_channel_codes_in_order():

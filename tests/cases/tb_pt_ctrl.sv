@@ -20,10 +20,10 @@ module tb_pt_ctrl;
     logic       clk = 1'b0;
     logic       en = 1'b0;           // no reset edge at time 0: the first clock edge must clear
     logic       comp = 1'b0;
-    logic       hit, cal_done, cal, vref_fast;
+    logic       hit, cal_done, cal;
     logic [4:0] trim;
 
-    pt_ctrl dut (.clk, .en, .comp, .hit, .cal_done, .cal, .vref_fast, .trim);
+    pt_ctrl dut (.clk, .en, .comp, .hit, .cal_done, .cal, .trim);
 
     always #(TCLK / 2) clk = ~clk;
 
@@ -87,16 +87,15 @@ module tb_pt_ctrl;
     endfunction
 
     task automatic check_reset_state(input string where);
-        check(hit === 1'b0 && cal_done === 1'b0 && cal === 1'b0 &&
-              vref_fast === 1'b1 && trim === 5'd16,
-              $sformatf("reset state %s: hit %b cal_done %b cal %b vref_fast %b trim %0d",
-                        where, hit, cal_done, cal, vref_fast, trim));
+        check(hit === 1'b0 && cal_done === 1'b0 && cal === 1'b0 && trim === 5'd16,
+              $sformatf("reset state %s: hit %b cal_done %b cal %b trim %0d",
+                        where, hit, cal_done, cal, trim));
     endtask
 
     // Raise EN off the clock grid, wait for CAL_DONE, check the sequence
     // and the code reached.
     task automatic calibrate(input real os, input bit fl);
-        integer cyc, c_cal, c_vf, c_calo, c_done;
+        integer cyc, c_cal, c_calo, c_done;
         integer want;
         offset_mv = os;
         flip = fl;
@@ -104,20 +103,20 @@ module tb_pt_ctrl;
                                      // CAL must hide it, HIT must stay 0
         @(negedge clk);
         #3.7 en = 1'b1;
-        cyc = 0; c_cal = -1; c_vf = -1; c_calo = -1; c_done = -1;
+        cyc = 0; c_cal = -1; c_calo = -1; c_done = -1;
         while (c_done < 0 && cyc < 200) begin
             @(posedge clk);
             #2;
             cyc = cyc + 1;
             if (c_cal  < 0 && cal === 1'b1)                   c_cal  = cyc;
-            if (c_vf   < 0 && c_cal > 0 && vref_fast === 1'b0) c_vf   = cyc;
             if (c_calo < 0 && c_cal > 0 && cal === 1'b0)       c_calo = cyc;
             if (cal_done === 1'b1)                            c_done = cyc;
         end
         want = nearest_code(os);
         check(c_done > 0 && c_done <= 128,
               $sformatf("CAL_DONE after %0d cycles (offset %0.2f mV)", c_done, os));
-        check(c_vf - c_cal == 4, $sformatf("VREF_FAST high %0d cycles of CAL", c_vf - c_cal));
+        // CAL: 8 cycles of settling on VCAL, then 5 bits of 5 cycles.
+        check(c_calo - c_cal == 33, $sformatf("CAL high %0d cycles", c_calo - c_cal));
         check(c_done - c_calo == 4, $sformatf("CAL_DONE %0d cycles after CAL falls", c_done - c_calo));
         check(trim == want,
               $sformatf("offset %0.2f mV flip %0d: code %0d, nearest %0d (trip %0.2f mV)",
@@ -160,9 +159,9 @@ module tb_pt_ctrl;
         @(negedge clk); #1;
         // (XOR reduction is x when any bit is x or z; Icarus 13 evaluates
         // $isunknown wrongly as a task argument.)
-        check((^{hit, cal_done, cal, vref_fast, trim}) !== 1'bx,
+        check((^{hit, cal_done, cal, trim}) !== 1'bx,
               $sformatf("unknown output after the first clock edges with EN low: %b",
-                        {hit, cal_done, cal, vref_fast, trim}));
+                        {hit, cal_done, cal, trim}));
         check_reset_state("after the first clock edges");
 
         // SAR lands on the nearest code for offsets of both signs.

@@ -22,22 +22,25 @@ beside the devices.
 | IB_SH | 5 uA | pt_shaper |
 | IB_PRE | 5 uA | pt_disc |
 
-- VREF: one reference, about 0.45 V, for the CSA, the shaper and the
-  discriminator's calibration inputs. It is low-pass filtered inside pt_bias;
-  its noise enters with the CSA input pair's gain. While VREF_FAST is high the
-  filter resistor is bypassed so VREF settles within a few clock cycles (power-up
-  and each enable); while it is low VREF is filtered.
+- VREF: one reference, about 0.45 V, for the CSA and the shaper (so the Rf and
+  Rpz devices rest at Vds = 0). It is low-pass filtered inside pt_bias: its noise
+  and any step on it enter with the CSA's noise gain, 1 + CT/Cf ~ 20, so nothing
+  switches on VREF. Its settling after power-up sets the least time from a valid
+  supply to EN (pin table in the README; benches/powerup.sp).
+- VCAL: the same reference ahead of the filter, at the low-impedance output of
+  pt_bias's buffer, for the discriminator's calibration switches. It differs from
+  VREF by the gate-leakage drop across the filter (a few mV).
 - VGF: gate bias for the CSA feedback device Rf and its repeats Rpz in the
   shaper, from a replica whose source sits at the VREF level.
 
 ## Pins
 
 ```
-.subckt pt_bias    VDD VSS IREF VREF_FAST IB_CSA IB_SH IB_PRE VREF VGF
+.subckt pt_bias    VDD VSS IREF IB_CSA IB_SH IB_PRE VREF VCAL VGF
 .subckt pt_csa     VDD VSS IN OUT VREF VGF IB
 .subckt pt_shaper  VDD VSS IN OUT VREF VGF IB
-.subckt pt_disc    VDD VSS INP VTH VREF CK CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB_PRE DOUT
-.subckt pt_afe     VDD VSS DET IREF VTH CK CAL VREF_FAST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DOUT
+.subckt pt_disc    VDD VSS INP VTH VCAL CK CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB_PRE DOUT
+.subckt pt_afe     VDD VSS DET IREF VTH CK CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DOUT
 .subckt pt_channel VDD VSS DET IREF VTH CLK EN HIT CAL_DONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 ```
 
@@ -53,20 +56,20 @@ current, half-step cell).
 - DOUT = 1 when INP > VTH + offset, decided on the CK rise; the SR latch holds
   DOUT while the latch resets (CK low).
 - CAL = 1: both preamp inputs leave INP and VTH through matched switches and sit
-  on VREF; the half-step cell is on.
+  on VCAL; the half-step cell is on.
 - TRIM: a larger code raises the trip point (DOUT = 1 needs a larger INP - VTH).
   One code step is about 2.0 mV at INP; code 16 is mid-scale; the range is about
   +-31 mV. The half-step cell, on while CAL = 1, lowers the trip point by half a
   code step, so the successive approximation ends on the code nearest zero.
-- Digital inputs of the analog blocks (CK, CAL, VREF_FAST, TRIM) are CMOS levels
+- Digital inputs of the analog blocks (CK, CAL, TRIM) are CMOS levels
   from kit standard cells; DOUT drives a kit standard cell.
 
 ## Controller (rtl/pt_ctrl.sv)
 
-`module pt_ctrl(input clk, en, comp, output hit, cal_done, cal, vref_fast, output [4:0] trim)`.
+`module pt_ctrl(input clk, en, comp, output hit, cal_done, cal, output [4:0] trim)`.
 EN passes a two-flop synchroniser; EN low resets everything at once (HIT,
-CAL_DONE, CAL low, VREF_FAST high, TRIM 16). On a synchronised rise: CAL = 1,
-VREF_FAST stays high for 4 cycles, then 4 more cycles of wait; for bits 4 to 0:
+CAL_DONE, CAL low, TRIM 16). On a synchronised rise: CAL = 1, 8 cycles of
+wait for the preamp inputs to settle on VCAL; for bits 4 to 0:
 set the trial bit, wait one cycle, take three comparisons, keep the bit by
 majority; CAL = 0, wait 4 cycles, CAL_DONE = 1. comp is captured on the CLK
 fall; the controller acts on the CLK rise. HIT = registered comp AND CAL_DONE.
@@ -74,6 +77,6 @@ A trial bit is kept when comp = 1 (trip point still below zero).
 
 The d_cosim wrapper `rtl/pt_ctrl_cosim.sv` has one input vector
 `{clk, en, comp}` and one output vector
-`{hit, cal_done, cal, vref_fast, trim[4:0]}`; `rtl/pt_ctrl_cosim.spice` holds
+`{hit, cal_done, cal, trim[4:0]}`; `rtl/pt_ctrl_cosim.spice` holds
 the subcircuit `pt_ctrl` around it with its bridges, each bridge reading or
 driving a kit standard cell, never an analog node.

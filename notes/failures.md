@@ -51,6 +51,33 @@ Each failure met while designing: symptom, cause, fix.
 
 ## Discriminator (pt_disc)
 
+- PMOS far weaker than its width. Symptom: a 40 um single-finger PMOS drew
+  9.5 uA where 8 fingers of 5 um drew 69 uA at the same bias. Cause: single
+  fingers wider than ~10 um lie outside what the model fits. Fix: every
+  wide device in 2-5 um fingers (ng).
+- Input switches leaking into VREF. Symptom: in an operating point at fast,
+  a transmission gate's PMOS pushed ~30 pA into a 0.45 V node. Cause: its
+  drain junction sits in the VDD well and leaks at 85 C; VREF is filtered in
+  pt_bias through tens of MOhm. Fix: NMOS-only input switches (<1 pA each);
+  an NMOS cuts off above ~0.6 V, only on pulse tops far above any threshold.
+- Wrong 1 mV decisions at slow. Symptom: after a 20 mV cycle of the opposite
+  sign, DOUT kept the old decision for one cycle. Cause: 1 um NMOS input
+  switches at Vgs 0.6 V (Vt 0.57 V with body effect at ss, -20 C) were
+  ~35 kOhm; with ~100 fF of pair gate the preamp inputs settled with a 3.7 ns
+  time constant and the latch's kick on the VTH side did not recover in the
+  12.5 ns half-cycle. Fix: 4 um switches (~6.6 kOhm at slow).
+- Kickback 0.66 fC at INP. Symptom: 6.4 mV peaks through the 2 kOhm source at
+  each CK rise. Cause: the latch tail's step couples through the latch input
+  pair's Cgs (4 um x 0.25 um) into the preamp outputs (~70 mV) and through the
+  preamp's Cgd to its inputs. Fix: 2 um x 0.13 um latch inputs: 0.27 fC
+  (0.3 mV on 1 pF), ~30 mV at the preamp outputs; the slow decision went from
+  1.6 to 1.9 ns.
+- Trim search stuck at one probe. Symptom: the bisection repeated one level.
+  Cause: control vectors belong to a plot, and after `reset` every net is saved
+  again, so `let lo = ...` wrote into the transient's vector of the net "lo",
+  not the loop variable. Fix: loop variables in the const plot with names no
+  net has, and the save list given again after each reset.
+
 ## Controller and measurement (rtl/, meas/)
 
 - Reset check failed on known outputs. Symptom: the controller bench reported
@@ -65,3 +92,37 @@ Each failure met while designing: symptom, cause, fix.
   Cause: figures printed with 6 significant digits. Fix: 9 significant digits.
 
 ## Channel (pt_afe, pt_channel, channel benches)
+
+- Baseline jumps and a false hit right after CAL_DONE. Symptom: in the first
+  whole-channel run the shaper output moved by 20 to 60 mV at each enable, and
+  HIT rose 25 ns after CAL_DONE with no charge. Cause: VREF, the CSA's
+  reference, stepped by -2.3 mV when the per-enable filter bypass (VREF_FAST)
+  opened, by -1.7 mV when CAL fell (the discriminator's input switches sat on
+  VREF) and by the gate-leakage drop across the filter (~4.7 mV) whenever the
+  bypass closed; the CSA repeats a VREF step with its noise gain, 1 + CT/Cf ~
+  18 here, so each mV looked like ~0.9 fC. Fix: nothing switches on VREF any
+  more. The discriminator's calibration switches sit on VCAL, the buffer output
+  ahead of the filter; the per-enable bypass and the controller's VREF_FAST
+  output are gone, and power-up is met by a least time from supply to EN
+  (benches/powerup.sp).
+- Threshold set below the baseline. Symptom: the channel bench's 1 fC peak
+  came out 1.9 mV below its baseline. Cause: the same VREF steps at the first
+  clock edge (the controller's outputs leave their unknown start state) threw
+  the front end off while the baseline was being measured. Fix: as above; the
+  bench now measures the baseline on a settled channel.
+- CSA tail off for milliseconds after a supply ramp at slow. Symptom: in the
+  power-up bench at slow the shaper output sat at 0.05 to 0.2 V for 3 ms.
+  Cause: a self-biased loop in the bias filters of pt_csa and pt_shaper: the
+  pseudo-resistor that pulls the tail gate line down took its replica current
+  from a node that needs the tail on; the filter capacitor, tied to VDD, holds
+  the tail gate at VDD through the ramp. Fix: the replica's sink takes its gate
+  from a diode fed from IB alone.
+- Frame schedule garbled. Symptom: meas.frames refused the schedule (an
+  expected value of 2). Cause: ngspice's vector(8) is 0..7, not zeros. Fix:
+  0*vector(8).
+- A settle-hit figure that counted real charge. Symptom: one hit between the
+  second CAL_DONE and the first frame. Cause: it was the tail of the bench's own
+  10 fC pulse, which arrives during that calibration and is still ~27 mV above
+  the baseline at CAL_DONE: a real charge reported late, not a false hit. Fix:
+  the figure was withdrawn; hits after the quiet calibration, where no charge
+  comes, are counted by early_hits.
