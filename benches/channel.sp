@@ -52,6 +52,7 @@ xl1  t1b   trim1    vdd 0 sg13g2_buf_1
 xl0  t0b   trim0    vdd 0 sg13g2_buf_1
 
 .control
+set num_threads=1
 save v(xch.xafe.shp) v(hit) v(cal_done) v(en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vth) v(vdd) i(vdd)
 stop when time > 2.4u
 tran 1n 15.5u

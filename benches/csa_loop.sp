@@ -34,6 +34,7 @@ rvth vthsrc vth 10k
 cvth vth 0 1p
 
 .control
+set num_threads=1
 save v(csa) v(fbk) i(vinj)
 alter vinj acmag=1
 alter iinj acmag=0

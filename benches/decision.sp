@@ -54,6 +54,7 @@ xbout doutb dout vdd 0 sg13g2_buf_1
 cdoutb doutb 0 5f
 
 .control
+set num_threads=1
 * VREF from the operating point; the threshold goes to VREF + 20 mV. Loop
 * variables live in the const plot, which outlasts each probe's transient.
 op

@@ -46,6 +46,7 @@ xbout doutb dout vdd 0 sg13g2_buf_1
 cdoutb doutb 0 5f
 
 .control
+set num_threads=1
 save v(xafe.shp) v(dout) v(vth) v(vdd)
 stop when time > 2.4u
 tran 1n 11.1u

@@ -26,6 +26,7 @@ rvth vthsrc vth 10k
 cvth vth 0 1p
 
 .control
+set num_threads=1
 * .noise first: a save list would leave it without its noise vectors
 noise v(shp) idet dec 20 1k 1g
 setplot noise1

@@ -38,6 +38,7 @@ xlh hitb hit vdd 0 sg13g2_buf_1
 xlc cdb cal_done vdd 0 sg13g2_buf_1
 
 .control
+set num_threads=1
 save v(inp) v(vth) v(vref) v(dout) v(cal_done) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
 * Probes are read 8 ns after a clock rise (rises at 10 ns + k * 25 ns).
 let tnext = 118n

@@ -27,6 +27,7 @@ xbout doutb dout vdd 0 sg13g2_buf_1
 cdoutb doutb 0 5f
 
 .control
+set num_threads=1
 save v(xafe.vref) v(xafe.shp) v(xafe.vgf) v(xafe.csa)
 tran 1u 3m 0 2u
 let nend = length(v(xafe.vref)) - 1

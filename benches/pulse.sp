@@ -29,6 +29,7 @@ rvth vthsrc vth 10k
 cvth vth 0 1p
 
 .control
+set num_threads=1
 save v(shp) i(vam)
 tran 0.5n 2.5u 0 1n
 let idet = i(vam)

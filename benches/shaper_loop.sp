@@ -35,6 +35,7 @@ rvth vthsrc vth 10k
 cvth vth 0 1p
 
 .control
+set num_threads=1
 save v(shp) v(net) i(vinj)
 alter vinj acmag=1
 alter iinj acmag=0

@@ -16,6 +16,11 @@ form makes the post exit non-zero: it never prints a figure it did not measure.
 | frames | `frames.dat`, `frames.sched` | `wrdata frames.dat v(dout)`: t, v; schedule: a line `vdd V`, then one line per frame `frame t_start t_end expected` (expected 0 or 1) | errors |
 | channel | `channel.dat`, `channel.sched` | wrdata of hit, cal_done, en, trim4..trim0 (t, v pairs); schedule: `vdd V`, `period T`, one `en_rise T` per enable in order, then the frames as above | cal_done_cycles, missed_hits, false_hits, early_hits, code_quiet, code_disturbed (the deck itself prints idd_ua) |
 
+csa_loop, shaper_loop, decision and powerup write no files: their decks print
+their figures themselves (pm_deg and ugf_mhz; decision_ns; vref_settle_us and
+base_settle_us). The channel deck also prints its own idd_ua, baseline, peak1
+and q1_mv.
+
 The trip point is the midpoint between the highest probe that decided 0 and the
 lowest that decided 1; probes that contradict each other (a 1 below a 0) are an
 error, not a trip point. A frame holds a hit when the sampled output is above
