@@ -12,7 +12,7 @@ otherwise. "Open" items are in `signoff/pending`.
 | R1 | CSA return as fast as the shaper, no pole-zero cancellation | pt_csa: Cf 50 fF with Rf a subthreshold NMOS (OUT as source, 150-200 MOhm, tau_f ~8 us); pt_shaper: Rpz = the Rf device repeated 35 times (C1 = 35 Cf) on the same VGF; CSA and shaper on one VREF | pulse rows gain and peaking; noise row enc; pile-up: channel bench (missed_hits, false_hits with pulses in consecutive frames) | gain, peaking and enc met at tt, slow and fast. The model row (3 fC against a model fitted at 1 fC) is not built: pending |
 | R2 | A charge during calibration drives both preamp inputs out of range | pt_disc: during CAL both preamp inputs leave INP and VTH through four matched NMOS switches and sit on the reference. Changed from the plan: they sit on VCAL (pt_bias's buffer output), not on the filtered VREF, because switch charge on VREF reached the CSA output ~18 times larger (notes/failures.md, Channel) | channel bench: code_quiet, code_disturbed (10 fC on the MSB decision), calibrated twice | codes equal at tt, slow and fast (15 and 15). The figures are printed; no locked row judges their difference |
 | R3 | Trim step moves with temperature and unit mismatch | pt_disc_dac: I_u from a half-size gm replica of the preamp pair unbalanced by 5 uA through an rppd; 1-2-4-8-16 unit cells; half-step cell on while CAL | trim row trim_range (and step_mv printed); offset rows offset_trimmed, offset_untrimmed (20 seeds) | step 2.00 mV tt, 1.91 slow, 2.09 fast; range met at every corner. Crossings not run: pending (crossings) |
-| R4 | Hold race: comp sampled on the edge that starts the next decision | rtl/pt_ctrl.sv captures comp on the CLK fall and acts on the rise | tests/test_pt_ctrl.py (controller bench in Icarus, capture edge); channel bench in d_cosim | the controller bench passes; the flow's hold row (flow_hold) is not built: pending |
+| R4 | Hold race: comp sampled on the edge that starts the next decision | rtl/pt_ctrl.sv captures comp on the CLK fall and acts on the rise | tests/test_pt_ctrl.py (controller bench in Icarus: its behavioural latch changes comp a delay after each CLK rise, and the end codes of 20 calibrations are checked; no case there targets the capture edge alone); channel bench in d_cosim | the controller bench and the channel bench pass; the flow's hold row (flow_hold) is not built: pending |
 | R5 | Diode-loaded preamp cannot reach gain 4-6 at ~0.45 V input | pt_disc_preamp: NMOS diode loads carry ~1/6 of the pair current, bleed sinks take the rest; output CM ~0.4 V | offset rows (untrimmed offset printed); decision row | the preamp gain (5.3-5.6 over corners, pt_disc_preamp's comments) is printed by no bench; the untrimmed offset is within the trim range on every seed run; decision met |
 | R6 | SR latch type does not fit the latch's reset level | pt_disc_latch: PMOS-input StrongARM that resets low into a NOR set-reset latch | decision bench (DOUT held through the reset phase: h0-h7 printed), frames row hits_typical | 0 frame errors at tt, slow and fast; the decision bench's hold probes (h0-h7) read the held level at every corner run |
 | R7 | Decision bench can time the wrong edge | benches/decision.sp: every 1 mV cycle follows a 20 mV cycle of the opposite sign; the 1 mV input lands half a cycle before CK; CK 50 % to DOUT 50 %, worse polarity | decision row | met: 0.66 ns tt; 1.93 ns slow (row 3 ns); the stretch row (1.5 ns at slow) is missed; a stretch row is printed and gates nothing |
