@@ -1,17 +1,22 @@
 # pace-tally: build, main job and tests.
 #   make / make rtl   compile the controller for ngspice d_cosim (Icarus)
 #   make channel      the whole channel at typical, with its plot
+#   make layout       the drawn discriminator core, build/gds/pt_disc.gds
+#   make layout-plot  its picture, doc/plots/pt_disc_layout.png
 #   make test         Python tests, then `signoff run` on each configuration in
 #                     signoff/, then the pending list
+#   make trim-curve   trip point at every trim code, doc/trim_curve.md
+#   make crossings    shortest benches at the crossings, doc/crossings.md
 
 IVERILOG ?= iverilog
 PYTHON   ?= python3
 JOBS     ?= 8
+KLAYOUT  ?= klayout
 
 RTL_SRC := rtl/pt_ctrl_cosim.sv rtl/pt_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl channel test pytest signoff clean
+.PHONY: all rtl channel test pytest signoff clean trim-curve crossings
 
 all: rtl
 
@@ -22,10 +27,30 @@ build/rtl/pt_ctrl_cosim.vvp: $(RTL_SRC)
 	$(IVERILOG) -g2012 -Wall -s pt_ctrl_cosim -o $@ $(RTL_SRC)
 
 # Main job: the channel bench at typical (two calibrations, frames with and
-# without charge), its figures, and docs/plots/channel_tt.png.
+# without charge), its figures, and doc/plots/channel_tt.png.
 channel: rtl
 	signoff sim signoff/pace_tally.toml channel --corner tt --out build/channel
-	$(PYTHON) scripts/plot_channel.py build/channel/spec/channel/tt docs/plots/channel_tt.png
+	$(PYTHON) scripts/plot_channel.py build/channel/spec/channel/tt doc/plots/channel_tt.png
+
+# Drawn discriminator core: the kit's PCells load through KLAYOUT_PATH.
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-plot
+
+layout: build/gds/pt_disc.gds
+
+build/gds/pt_disc.gds: layout/pt_disc.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/pt_disc.py
+
+layout-plot: doc/plots/pt_disc_layout.png
+
+doc/plots/pt_disc_layout.png: build/gds/pt_disc.gds layout/plot_layout.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_layout.py
+
+# signoff/pt_disc.toml judges the drawn core.
+signoff: layout
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +66,16 @@ signoff: rtl
 test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Records outside CI, written into doc/ (misses included).
+trim-curve: rtl layout
+	signoff sim signoff/pace_tally.toml trim_curve --corner tt,slow,fast -j 3 --out build/trim_curve
+	$(PYTHON) scripts/trim_curve.py build/trim_curve/spec/trim_curve doc/trim_curve.md doc/plots/trim_curve.png
+
+crossings: rtl layout
+	signoff sim scripts/crossings.toml pulse csa_loop shaper_loop vcal_loop vgf_loop decision trim offset \
+	  -j $(JOBS) --out build/crossings
+	$(PYTHON) scripts/crossings.py scripts/crossings.toml build/crossings/spec/values.csv doc/crossings.md
 
 clean:
 	rm -rf build

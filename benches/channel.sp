@@ -53,6 +53,10 @@ xl0  t0b   trim0    vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+* The d_cosim bridges make ngspice lower trtol to 1 for the whole circuit,
+* a 1.5 times slower run. They are digital, so the analog default of 7 is
+* kept; the trip points came out equal under both.
+set xtrtol=7
 save v(xch.xafe.shp) v(hit) v(cal_done) v(en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vth) v(vdd) i(vdd)
 stop when time > 2.4u
 tran 1n 15.5u

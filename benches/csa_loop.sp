@@ -1,49 +1,55 @@
 csa_loop: CSA feedback loop gain by Middlebrook's double injection (.ac)
-* pt_csa is its two parts, amplifier (pt_csa_amp) and feedback pair
-* (pt_csa_fb: Cf and Rf), with the loop opened on the wire between them: a
-* series voltage source vinj (node fbk side +, amplifier side -) and a shunt
-* current source iinj into the amplifier side. Its real neighbours stay on: the
-* 1 pF detector at DET, pt_bias, and pt_shaper (loaded by pt_disc) on the
-* amplifier's output.
-*   Tv = -v(amp)/v(fbk)          with the voltage injected
-*   Ti = i(amp side)/i(fbk side) with the current injected
-*   T  = (Tv Ti - 1)/(Tv + Ti + 2)
-* Prints ugf_mhz (|T| = 1) and pm_deg = 180 + phase(T) there.
-* The block's own file is included for its two parts (pt_csa itself is not
-* instantiated here).
+* ==========================================================================
+* csa_loop.sp   CSA feedback loop gain with its neighbours
+* ==========================================================================
+* Include the cell file for pt_csa_amp and pt_csa_fb, because pt_csa itself
+* is not instantiated.
 .include ../cells/pt_csa.spice
 
-vdd vdd 0 {vdd}
-iref vdd iref dc 5u
+* supply and static inputs
+vdd   vdd 0 {vdd}
+iref  vdd iref dc 5u
 ciref iref 0 0.5p
-xlo lo vdd 0 sg13g2_tielo
-xhi hi vdd 0 sg13g2_tiehi
+xlo   lo vdd 0 sg13g2_tielo
+xhi   hi vdd 0 sg13g2_tiehi
 
-xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf pt_bias
-* pt_csa, opened: amplifier output "csa", feedback side "fbk"
+* bias currents and references
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird pt_bias
+
+* pt_csa opened at its output
 xamp  vdd 0 det vref csa ib_csa pt_csa_amp
 vinj  fbk csa dc 0 ac 0
 iinj  0 csa dc 0 ac 0
 xfb   det fbk vgf 0 pt_csa_fb
+
+* shaper and discriminator load
 xsh   vdd 0 csa shp vref vgf ib_sh pt_shaper
-xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout pt_disc
+xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
-cdet det 0 1p
-vvth vthsrc 0 dc 0.48
-rvth vthsrc vth 10k
-cvth vth 0 1p
+
+* detector and threshold
+cdet  det 0 1p
+vvth  vthsrc 0 dc 0.48
+rvth  vthsrc vth 10k
+cvth  vth 0 1p
 
 .control
 set num_threads=1
 save v(csa) v(fbk) i(vinj)
+
+* voltage injection
 alter vinj acmag=1
 alter iinj acmag=0
 ac dec 40 1k 2g
 let va = v(csa)
 let vf = v(fbk)
+
+* current injection
 alter vinj acmag=0
 alter iinj acmag=1
 ac dec 40 1k 2g
+
+* loop gain, (Tv Ti - 1)/(Tv + Ti + 2)
 let tv = -ac1.va/ac1.vf
 let ifb = -i(vinj)
 let iamp = 1 + i(vinj)
@@ -53,6 +59,8 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phu find tph at=ugf
+
+* crossover and phase margin
 let ugf_mhz = ugf/1e6
 let pm_deg = 180 + phu
 print ugf_mhz pm_deg

@@ -1,36 +1,47 @@
 noise: ENC of the front end with the discriminator as load, 1 pF detector
-* The circuit of the pulse bench. A transient with 1 fC (0.2 uA for 5 ns) writes
-* noise_tran.dat for the peak gain; .noise at the shaper output, with the
-* detector current source as the input, writes noise_spec.dat from 1 kHz to
-* 1 GHz (default solver: KLU breaks .noise). meas.enc prints enc_e. ngspice has
-* no periodic noise analysis: the discriminator's clock is held low (reset), and
-* the figure is a .noise estimate.
+* ==========================================================================
+* noise.sp   shaper output noise and 1 fC gain
+* ==========================================================================
 
-vdd vdd 0 {vdd}
-iref vdd iref dc 5u
+* supply and static inputs
+vdd   vdd 0 {vdd}
+iref  vdd iref dc 5u
 ciref iref 0 0.5p
-xlo lo vdd 0 sg13g2_tielo
-xhi hi vdd 0 sg13g2_tiehi
+xlo   lo vdd 0 sg13g2_tielo
+xhi   hi vdd 0 sg13g2_tiehi
 
-xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf pt_bias
+* bias, CSA and shaper
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird pt_bias
 xcsa  vdd 0 det csa vref vgf ib_csa pt_csa
 xsh   vdd 0 csa shp vref vgf ib_sh pt_shaper
-xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout pt_disc
+
+* discriminator in reset, code 16
+* CK is held low (latch in reset) because ngspice has no periodic noise
+* analysis. The ENC is therefore a .noise estimate.
+xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
 
-cdet det 0 1p
-idet 0 dsrc dc 0 ac 1 pulse(0 0.2u 1u 0.5n 0.5n 4.5n 1)
-vam  dsrc det dc 0
-vvth vthsrc 0 dc 0.48
-rvth vthsrc vth 10k
-cvth vth 0 1p
+* detector, 1 fC through an ammeter
+cdet  det 0 1p
+idet  0 dsrc dc 0 ac 1 pulse(0 0.2u 1u 0.5n 0.5n 4.5n 1)
+vam   dsrc det dc 0
+
+* threshold 30 mV above baseline
+vvth  vthsrc 0 dc 0.48
+rvth  vthsrc vth 10k
+cvth  vth 0 1p
 
 .control
 set num_threads=1
-* .noise first: a save list would leave it without its noise vectors
+
+* output noise spectrum
+* Run .noise before any save, because a save list leaves it without its noise
+* vectors. Keep the default solver, because KLU breaks .noise.
 noise v(shp) idet dec 20 1k 1g
 setplot noise1
 wrdata noise_spec.dat onoise_spectrum
+
+* pulse response for the gain
 save v(shp) i(vam)
 tran 0.5n 2.5u 0 1n
 let idet = i(vam)

@@ -1,50 +1,55 @@
 shaper_loop: shaper feedback loop gain by Middlebrook's double injection (.ac)
-* pt_shaper is its two parts, OTA (pt_shaper_ota) and passive network
-* (pt_shaper_net: C1, Rpz, R1, R2, C2), with the loop opened on the wire from
-* the OTA output to R2 || C2: a series voltage source vinj (network side +,
-* OTA side -) and a shunt current source iinj into the OTA side. Its real
-* neighbours stay on: pt_bias, pt_csa driving the network from the 1 pF
-* detector, and pt_disc loading the OTA output.
-*   Tv = -v(ota)/v(net)          with the voltage injected
-*   Ti = i(ota side)/i(net side) with the current injected
-*   T  = (Tv Ti - 1)/(Tv + Ti + 2)
-* Prints ugf_mhz (|T| = 1) and pm_deg = 180 + phase(T) there, and the loop
-* gain at 1/(2 pi tau) = 0.8 MHz (t_tau).
-* The block's own file is included for its two parts (pt_shaper itself is not
-* instantiated here).
+* ==========================================================================
+* shaper_loop.sp   shaper feedback loop gain with its neighbours
+* ==========================================================================
+* Include the cell file for pt_shaper_ota and pt_shaper_net, because pt_shaper
+* itself is not instantiated.
 .include ../cells/pt_shaper.spice
 
-vdd vdd 0 {vdd}
-iref vdd iref dc 5u
+* supply and static inputs
+vdd   vdd 0 {vdd}
+iref  vdd iref dc 5u
 ciref iref 0 0.5p
-xlo lo vdd 0 sg13g2_tielo
-xhi hi vdd 0 sg13g2_tiehi
+xlo   lo vdd 0 sg13g2_tielo
+xhi   hi vdd 0 sg13g2_tiehi
 
-xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf pt_bias
+* bias and CSA
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird pt_bias
 xcsa  vdd 0 det csa vref vgf ib_csa pt_csa
-* pt_shaper, opened: OTA output "shp", network side "net"
+
+* pt_shaper opened at the OTA output
 xota  vdd 0 vg vref shp ib_sh pt_shaper_ota
 vinj  net shp dc 0 ac 0
 iinj  0 shp dc 0 ac 0
 xnet  csa vg net vgf 0 pt_shaper_net
-xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout pt_disc
+
+* discriminator load
+xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
-cdet det 0 1p
-vvth vthsrc 0 dc 0.48
-rvth vthsrc vth 10k
-cvth vth 0 1p
+
+* detector and threshold
+cdet  det 0 1p
+vvth  vthsrc 0 dc 0.48
+rvth  vthsrc vth 10k
+cvth  vth 0 1p
 
 .control
 set num_threads=1
 save v(shp) v(net) i(vinj)
+
+* voltage injection
 alter vinj acmag=1
 alter iinj acmag=0
 ac dec 40 1k 2g
 let va = v(shp)
 let vf = v(net)
+
+* current injection
 alter vinj acmag=0
 alter iinj acmag=1
 ac dec 40 1k 2g
+
+* loop gain, (Tv Ti - 1)/(Tv + Ti + 2)
 let tv = -ac1.va/ac1.vf
 let ifb = -i(vinj)
 let iamp = 1 + i(vinj)
@@ -55,7 +60,11 @@ let tph = 180/pi*cph(t)
 let tmag = mag(t)
 meas ac ugf when tdb=0 fall=1
 meas ac phu find tph at=ugf
+
+* loop gain at 1/(2 pi tau), 0.8 MHz
 meas ac t_tau find tmag at=8e5
+
+* crossover and phase margin
 let ugf_mhz = ugf/1e6
 let pm_deg = 180 + phu
 print ugf_mhz pm_deg

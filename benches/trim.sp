@@ -1,125 +1,168 @@
-trim: pt_disc with pt_bias, trip point of INP at trim codes 0, 16 and 31
-* The threshold sits at the threshold's common mode, VREF + 20 mV (VREF read
-* from an operating point first). For each code the trip point of INP - VTH is
-* found by bisection: each probe sets INP, then runs three 40 MHz clock cycles
-* and reads DOUT 8 ns after the third CK rise. Every probe is appended as
-* "INP - VTH (V)  decision (0/1)" to trip_codeNN.dat; meas.trip prints the
-* range (the smaller end, mV) and the mean step (mV).
+trim: trip point of pt_disc at trim codes 0, 14 to 18 and 31
+* ==========================================================================
+* trim.sp   trim range, mean step and mid-scale steps
+* ==========================================================================
 .param vdd=1.2
-.param vinp_v=0.47     $ INP source, set by the search
-.param vth_v=0.47      $ threshold source, set from VREF
-.param b4=1 b3=0 b2=0 b1=0 b0=0   $ trim code bits (code 16)
 
-vdd vdd 0 {vdd}
-* Reference current into IREF from a high-impedance source (pin capacitance 0.5 pF).
-iref vdd iref dc 5u
+* supply and bias
+vdd   vdd 0 {vdd}
+iref  vdd iref dc 5u
 ciref iref 0 0.5p
-xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf pt_bias
-* The CSA and shaper bias outputs end on their blocks' PMOS diodes.
-xdc ib_csa ib_csa vdd vdd sg13_lv_pmos w=4u l=2u
-xds ib_sh ib_sh vdd vdd sg13_lv_pmos w=2u l=2u
-* CAL low, from a kit tie cell.
-xlo tlo vdd 0 sg13g2_tielo
-* INP as the shaper drives it (about 2 kOhm at the latch's frequencies); the
-* threshold through 10 kOhm with 1 pF at the pin.
-vinp inpsrc 0 dc {vinp_v}
-rinp inpsrc inp 2k
-vvth vthsrc 0 dc {vth_v}
-rvth vthsrc vth 10k
-cvth vth 0 1p
-* 40 MHz clock with 200 ps edges through 50 Ohm into a kit buffer.
-vclk clksrc 0 pulse(0 {vdd} 10n 200p 200p 12.3n 25n)
-rclk clksrc clkin 50
-xbck ck clkin vdd 0 sg13g2_buf_4
-* Trim bits from kit buffers whose inputs the bench sets through 1 kOhm.
-vb4 b4s 0 dc {b4*vdd}
-vb3 b3s 0 dc {b3*vdd}
-vb2 b2s 0 dc {b2*vdd}
-vb1 b1s 0 dc {b1*vdd}
-vb0 b0s 0 dc {b0*vdd}
-rb4 b4s b4i 1k
-rb3 b3s b3i 1k
-rb2 b2s b2i 1k
-rb1 b1s b1i 1k
-rb0 b0s b0i 1k
-xbt4 t4 b4i vdd 0 sg13g2_buf_1
-xbt3 t3 b3i vdd 0 sg13g2_buf_1
-xbt2 t2 b2i vdd 0 sg13g2_buf_1
-xbt1 t1 b1i vdd 0 sg13g2_buf_1
-xbt0 t0 b0i vdd 0 sg13g2_buf_1
-xdisc vdd 0 inp vth vcal ck tlo t4 t3 t2 t1 t0 ib_pre dout pt_disc
-* DOUT drives its next stage, a kit buffer.
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird pt_bias
+xdc   ib_csa ib_csa vdd vdd sg13_lv_pmos w=4u l=2u
+xds   ib_sh ib_sh vdd vdd sg13_lv_pmos w=2u l=2u
+xlo   tlo vdd 0 sg13g2_tielo
+
+* INP through the shaper's output impedance, VTH through 10 kOhm
+vinp  inpsrc 0 dc 0.47
+rinp  inpsrc inp 2k
+vvth  vthsrc 0 dc 0.47
+rvth  vthsrc vth 10k
+cvth  vth 0 1p
+
+* 40 MHz clock, 200 ps edges, kit buffer
+vclk  clksrc 0 pulse(0 {vdd} 10n 200p 200p 12.3n 25n)
+rclk  clksrc clkin 50
+xbck  ck clkin vdd 0 sg13g2_buf_4
+
+* trim bits from kit buffers
+vb4   b4s 0 dc {vdd}
+vb3   b3s 0 dc 0
+vb2   b2s 0 dc 0
+vb1   b1s 0 dc 0
+vb0   b0s 0 dc 0
+rb4   b4s b4i 1k
+rb3   b3s b3i 1k
+rb2   b2s b2i 1k
+rb1   b1s b1i 1k
+rb0   b0s b0i 1k
+xbt4  t4 b4i vdd 0 sg13g2_buf_1
+xbt3  t3 b3i vdd 0 sg13g2_buf_1
+xbt2  t2 b2i vdd 0 sg13g2_buf_1
+xbt1  t1 b1i vdd 0 sg13g2_buf_1
+xbt0  t0 b0i vdd 0 sg13g2_buf_1
+
+* discriminator and its load
+xdisc vdd 0 inp vth vcal ck tlo t4 t3 t2 t1 t0 ib_pre dout iref ird pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
 cdoutb doutb 0 5f
 
 .control
 set num_threads=1
-* VREF from the operating point; the threshold goes to VREF + 20 mV. Loop
-* variables live in the const plot, which outlasts each probe's transient.
-op
-let vrefop = v(vref)
-let vddop = v(vdd)
-setplot const
-let vt = op1.vrefop + 0.02
-let vddv = op1.vddop
-let codes = vector(3)
-let codes[1] = 16
-let codes[2] = 31
-let ic = 0
-let code = 0
-let c4 = 0
-let c3 = 0
-let c2 = 0
-let c1 = 0
-let c0 = 0
-let s_lo = 0
-let s_hi = 0
-let mid = 0
-let vin = 0
-let d = 0
-let k = 0
-alterparam vth_v = $&vt
+save v(vref) v(vdd) v(dout)
+
+* settle, then the threshold at VREF + 20 mV
+* Probes are read 8 ns after a clock rise (rises at 10 ns + k * 25 ns).
+let tnext = 118n
+stop when time > $&tnext
+tran 0.5n 7u
+let vddv = v(vdd)[length(v(vdd))-1]
+let vhalf = vddv/2
+let vt = v(vref)[length(v(vref))-1] + 0.02
+alter vvth dc = $&vt
 echo trim: threshold VREF + 20 mV, in V: $&vt
-while ic < 3
+
+* search order, brackets (V, about the neighbouring code) and probe counts
+* A mid-code bracket holds any step from 0.5 to 6 mV, an end bracket any step
+* from 0.5 to 2 mV more than the mean of 1.9; a trip point outside fails the run.
+let codes  = vector(7)
+let blo    = vector(7)
+let bhi    = vector(7)
+let nprobe = vector(7)
+let trips  = vector(7)
+let codes[0] = 16
+let blo[0]   = -0.04
+let bhi[0]   = 0.04
+let nprobe[0] = 11
+let codes[1] = 17
+let blo[1]   = 0.0005
+let bhi[1]   = 0.006
+let nprobe[1] = 8
+let codes[2] = 18
+let blo[2]   = 0.0005
+let bhi[2]   = 0.006
+let nprobe[2] = 8
+let codes[3] = 15
+let blo[3]   = -0.006
+let bhi[3]   = -0.0005
+let nprobe[3] = 8
+let codes[4] = 14
+let blo[4]   = -0.006
+let bhi[4]   = -0.0005
+let nprobe[4] = 8
+let codes[5] = 31
+let blo[5]   = 0.0075
+let bhi[5]   = 0.062
+let nprobe[5] = 10
+let codes[6] = 0
+let blo[6]   = -0.064
+let bhi[6]   = -0.008
+let nprobe[6] = 10
+let ic = 0
+
+while ic < 7
   let code = codes[ic]
-  let c4 = floor(code/16)
-  let c3 = floor(code/8) - 2*floor(code/16)
-  let c2 = floor(code/4) - 2*floor(code/8)
-  let c1 = floor(code/2) - 2*floor(code/4)
-  let c0 = code - 2*floor(code/2)
-  alterparam b4 = $&c4
-  alterparam b3 = $&c3
-  alterparam b2 = $&c2
-  alterparam b1 = $&c1
-  alterparam b0 = $&c0
+  let c4 = vddv*floor(code/16)
+  let c3 = vddv*(floor(code/8) - 2*floor(code/16))
+  let c2 = vddv*(floor(code/4) - 2*floor(code/8))
+  let c1 = vddv*(floor(code/2) - 2*floor(code/4))
+  let c0 = vddv*(code - 2*floor(code/2))
+  alter vb4 dc = $&c4
+  alter vb3 dc = $&c3
+  alter vb2 dc = $&c2
+  alter vb1 dc = $&c1
+  alter vb0 dc = $&c0
   if code < 10
     set fname = trip_code0{$&code}.dat
   else
     set fname = trip_code{$&code}.dat
   end
-  let s_lo = -0.06
-  let s_hi = 0.06
+
+  * bracket about the trip point of the neighbouring code
+  let base = 0
+  if ic = 1
+    let base = trips[0]
+  end
+  if ic = 2
+    let base = trips[1]
+  end
+  if ic = 3
+    let base = trips[0]
+  end
+  if ic = 4
+    let base = trips[3]
+  end
+  if ic > 4
+    let base = trips[0]
+  end
+  let s_lo = base + blo[ic]
+  let s_hi = base + bhi[ic]
+
+  * four cycles for the new code to settle
+  let tnext = tnext + 100n
+
+  * bisection, three clock cycles a probe
   let k = 0
-  while k < 12
+  while k < nprobe[ic]
     let mid = (s_lo + s_hi)/2
     let vin = vt + mid
-    alterparam vinp_v = $&vin
-    reset
-    save v(dout)
-    * Step limit: a probe near the trip point leaves the latch near balance,
-    * where unlimited steps stalled the transient.
-    tran 0.1n 68n 0 50p
-    let d = v(dout)[length(v(dout))-1] gt vddv/2
+    alter vinp dc = $&vin
+    let tnext = tnext + 75n
+    delete all
+    stop when time > $&tnext
+    resume
+    let d = v(dout)[length(v(dout))-1] gt vhalf
     echo $&mid $&d >> $fname
     if d
-      let s_hi = mid + 0
+      let s_hi = mid
     else
-      let s_lo = mid + 0
+      let s_lo = mid
     end
-    destroy all
     let k = k + 1
   end
+  let trips[ic] = (s_lo + s_hi)/2
   let ic = ic + 1
 end
+delete all
 .endc
 .end

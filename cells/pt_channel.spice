@@ -1,18 +1,20 @@
-* pt_channel: the whole pace-tally channel (hand-written).
-* pt_afe, the calibration controller pt_ctrl, and kit standard-cell buffers at
-* every digital pin. pt_ctrl is the RTL of rtl/pt_ctrl.sv run by Icarus in
-* ngspice's d_cosim; its bridges read and drive kit cells only.
+* ==========================================================================
+* pt_channel.spice   channel: analog top, controller, pin buffers
+* ==========================================================================
 .include ../rtl/pt_ctrl_cosim.spice
 .subckt pt_channel VDD VSS DET IREF VTH CLK EN HIT CAL_DONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 xafe  VDD VSS DET IREF VTH CK CAL T4 T3 T2 T1 T0 DOUT pt_afe
-* Input pins.
+
+* input pins
 xbck  CK   CLK  VDD VSS sg13g2_buf_4   $ latch clock: drives the latch tail and reset devices
 xbckc CLKC CLK  VDD VSS sg13g2_buf_1   $ controller clock
 xben  ENI  EN   VDD VSS sg13g2_buf_1
 xbcmp COMP DOUT VDD VSS sg13g2_buf_1   $ DOUT into the logic
-* Controller: outputs come from its own kit buffers.
+
+* controller
 xctrl VDD VSS CLKC ENI COMP HITI CDI CAL T4 T3 T2 T1 T0 pt_ctrl
-* Output pins.
+
+* output pins
 xbhit HIT      HITI VDD VSS sg13g2_buf_2
 xbcd  CAL_DONE CDI  VDD VSS sg13g2_buf_2
 xbt4  TRIM4    T4   VDD VSS sg13g2_buf_1
@@ -20,7 +22,8 @@ xbt3  TRIM3    T3   VDD VSS sg13g2_buf_1
 xbt2  TRIM2    T2   VDD VSS sg13g2_buf_1
 xbt1  TRIM1    T1   VDD VSS sg13g2_buf_1
 xbt0  TRIM0    T0   VDD VSS sg13g2_buf_1
-* Estimated wire loads between the analog top and the logic, ~100 um each.
+
+* estimated wire loads, ~100 um each
 cw_comp COMP VSS 20f
 cw_cal  CAL  VSS 20f
 cw_t4   T4   VSS 20f

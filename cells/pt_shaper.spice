@@ -1,35 +1,22 @@
-* pt_shaper: inverting CR-RC shaper with pole-zero cancellation.
-*
-* IN (CSA output) -> C1 || Rpz -> X -> R1 -> VG (virtual ground of the OTA,
-* non-inverting input on VREF); feedback R2 || C2 from OUT to VG.
-*   tau = R1 C1 = R2 C2 ~ 200 ns, peaking ~225 ns with the CSA and OTA.
-*   C1 = 35 unit caps, each the CSA's Cf (5.7 um square cap_cmim): C1 = 35 Cf.
-*   Rpz = 35 copies of the CSA's Rf device on the same VGF: Rpz = Rf/35, so
-*   Rpz C1 = Rf Cf and the zero cancels the CSA's return pole at every corner
-*   (the copies rest at Vds = 0 like Rf and follow the same exponential law).
-*   R2/R1 = 3.5: e x 1.28 for 20 mV/fC at the peak; the 28 % make up the
-*   CSA's finite gain into R1 (its output step is ~Q/(1.2 Cf)) and the OTA's
-*   finite loop gain (~18 at 1/tau).
-* OTA: single stage, PMOS pair 2 x 30 uA, cascoded NMOS mirror load, output cap
-* sets the unity-gain frequency near 70 MHz (its broadband noise is cut there).
-* A positive charge (CSA output down) drives OUT up from its baseline (~VREF).
-* The OTA and the passive network are two subcircuits so that the loop bench
-* can open the loop between them; pt_shaper is the block.
-
+* ==========================================================================
+* pt_shaper.spice   CR-RC shaper with pole-zero cancellation
+* ==========================================================================
 .subckt pt_shaper VDD VSS IN OUT VREF VGF IB
 xota VDD VSS VG VREF OUT IB pt_shaper_ota
 xnet IN VG OUT VGF VSS pt_shaper_net
 .ends pt_shaper
 
-* ---- passive network: C1, Rpz, R1, R2, C2 ----
+* --------------------------------------------------------------------------
+* passive network
+* --------------------------------------------------------------------------
 .subckt pt_shaper_net IN VG OUT VGF VSS
-* R1: rppd 0.5 um x 221 um, 442 squares = 115 kOhm
-xr1  X  VG VSS rppd w=0.5u l=221u b=0
-* R2: rppd 0.5 um x 770 um, 1540 squares = 400 kOhm
-xr2  VG OUT VSS rppd w=0.5u l=770u b=0
-* C2: 0.5 pF (18.25 um square), R2 C2 = 200 ns
-xc2  VG OUT cap_cmim w=18.25u l=18.25u
-* C1: 35 units of the CSA's Cf, 1.74 pF; R1 C1 = 200 ns
+
+* R1, R2, C2
+xr1  X  VG  VSS rppd w=0.5u l=221u b=0              $ 115 kOhm, R1 C1 = 200 ns
+xr2  VG OUT VSS rppd w=0.5u l=770u b=0              $ 400 kOhm, R2/R1 = 3.5
+xc2  VG OUT cap_cmim w=18.25u l=18.25u              $ 0.5 pF, R2 C2 = 200 ns
+
+* C1: 35 units of the CSA's Cf
 xc1_01 IN X cap_cmim w=5.7u l=5.7u
 xc1_02 IN X cap_cmim w=5.7u l=5.7u
 xc1_03 IN X cap_cmim w=5.7u l=5.7u
@@ -65,7 +52,8 @@ xc1_32 IN X cap_cmim w=5.7u l=5.7u
 xc1_33 IN X cap_cmim w=5.7u l=5.7u
 xc1_34 IN X cap_cmim w=5.7u l=5.7u
 xc1_35 IN X cap_cmim w=5.7u l=5.7u
-* Rpz: 35 copies of the CSA's Rf device (drain X, source IN like Rf's OUT)
+
+* Rpz: 35 copies of the CSA's Rf, source on IN as Rf's is on OUT
 xrpz01 X VGF IN VSS sg13_lv_nmos w=0.3u l=4u
 xrpz02 X VGF IN VSS sg13_lv_nmos w=0.3u l=4u
 xrpz03 X VGF IN VSS sg13_lv_nmos w=0.3u l=4u
@@ -101,46 +89,46 @@ xrpz32 X VGF IN VSS sg13_lv_nmos w=0.3u l=4u
 xrpz33 X VGF IN VSS sg13_lv_nmos w=0.3u l=4u
 xrpz34 X VGF IN VSS sg13_lv_nmos w=0.3u l=4u
 xrpz35 X VGF IN VSS sg13_lv_nmos w=0.3u l=4u
+
 * estimated wire loads
 cw_x   X  VSS 20f
 cw_vg  VG VSS 10f
 .ends pt_shaper_net
 
-* ---- OTA: INN = VG (inverting), INP = VREF ----
+* --------------------------------------------------------------------------
+* OTA: INN = VG, INP = VREF
+* --------------------------------------------------------------------------
 .subckt pt_shaper_ota VDD VSS INN INP OUT IB
-* bias: IB sunk by pt_bias (5 uA) ends on this diode
+
+* bias diode, 5 uA
 xmpb  IB   IB   VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
-* low-pass on the tail gate (~2 kHz): subthreshold PMOS pseudo-resistor on a
-* replica gate and 2 pF, as in pt_csa; the diode's noise, x12 in the tail,
-* would reach VG through the pair's Cgs
+
+* tail gate filter, ~2 kHz
+* The replica's sink takes its gate from IB alone: from vcs, which needs pg,
+* it would hold the tail off after a supply ramp.
 xrpr  pgr  pgr  IB  VDD sg13_lv_pmos w=1u l=1u
 xrps  pgr  vsd  VSS VSS sg13_lv_nmos w=0.15u l=30u
-* The replica's sink takes its gate from IB alone (xmps 1/20 of the IB diode,
-* ~0.25 uA, into a diode of xrps's length at the same density), not from vcs,
-* which needs pg: no loop to hold the tail off after a supply ramp.
 xmps  vsd  IB   VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xmsd  vsd  vsd  VSS VSS sg13_lv_nmos w=0.38u l=30u
-xrpg  IB   pgr  pg  VDD sg13_lv_pmos w=0.15u l=20u
+xrpg  IB   pgr  pg  VDD sg13_lv_pmos w=0.15u l=20u      $ ~40 MOhm pseudo-resistor
 xcpg  VDD  pg   cap_cmim w=36.5u l=36.5u
-* tail 60 uA = 12 x the diode; wide for Vdsat ~0.1 V (Vds ~0.14 V at slow)
-xmpt  tail pg   VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
-* pair 2 x 30 uA, weak inversion, bulk on source (headroom at slow);
-* L = 1 um: gm/gds ~100 at Vds 0.5 V sets the DC gain
-xm1   OUT  INN  tail tail sg13_lv_pmos w=96u l=1u ng=12
+
+* tail and pair
+xmpt  tail pg   VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24  $ 60 uA, Vds 0.14 V at slow
+xm1   OUT  INN  tail tail sg13_lv_pmos w=96u l=1u ng=12  $ 30 uA, weak inversion, gm/gds ~100
 xm2   dm   INP  tail tail sg13_lv_pmos w=96u l=1u ng=12
-* NMOS mirror, cascoded (this NMOS alone has gm/gds ~30): bottom pair L = 2 um,
-* gates on the diode-side cascode drain dm (wide-swing); cascodes at vcs
+
+* cascoded NMOS mirror
 xm3   d3   dm   VSS VSS sg13_lv_nmos w=16u l=2u ng=4
 xm4   d4   dm   VSS VSS sg13_lv_nmos w=16u l=2u ng=4
 xm3c  dm   vcs  d3  VSS sg13_lv_nmos w=16u l=1u ng=4
 xm4c  OUT  vcs  d4  VSS sg13_lv_nmos w=16u l=1u ng=4
-* vcs: 2.5 uA from the tail gate line into a low-density diode, so that
-* V(d3, d4) ~0.2 V
-xmb1  vcs  pg   VDD VDD sg13_lv_pmos w=5u l=0.5u
+xmb1  vcs  pg   VDD VDD sg13_lv_pmos w=5u l=0.5u        $ 2.5 uA: d3, d4 at ~0.2 V
 xmb2  vcs  vcs  VSS VSS sg13_lv_nmos w=1u l=8u
-* output capacitor: 1 pF sets GBW ~70 MHz with gm ~0.54 mS (loop unity gain
-* ~29 MHz, phase margin ~84 deg)
-xco   OUT  VSS  cap_cmim w=26u l=26u
+
+* output capacitor
+xco   OUT  VSS  cap_cmim w=26u l=26u                    $ 1 pF: GBW ~70 MHz, noise cut there
+
 * estimated wire loads
 cw_out  OUT  VSS 10f
 cw_tail tail VSS 5f

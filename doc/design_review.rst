@@ -1,39 +1,108 @@
-Design review cases
-===================
+Design review record
+====================
 
-Cases found by reading the plan of record and the specification, with what the
-project did about each. The first review's findings (R1 to R10) and their status
-are in the review table, docs/review.md; this page holds the cases of the second
-review that held for the plan.
+The table holds every failing case found by the reviews of the plan (R1 to
+R10), of the landed channel (R11 to R17) and of the plan's power-up sequence
+(S1), with the fix and the test or run that covers it. Rows are the ones of
+``signoff/pace_tally.toml`` unless a configuration is named. Open items stand
+in ``signoff/pending``.
 
-S1. First enable after power-up, while the filtered reference still settles
----------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
 
-Case. VREF, the reference of the CSA and the shaper, is low-pass filtered in
-pt_bias so that its noise stays out of the ENC (it enters with the CSA's noise
-gain, about 18). A filter slow enough for that takes hundreds of microseconds to
-settle from power-up, while a calibration takes about 40 clock cycles (1 us).
-Nothing in the plan stopped EN from rising soon after the supply: the
-controller would then trim against a baseline that is still moving, raise
-CAL_DONE, and keep a wrong code (and a baseline far from the one VTH was set
-for) until the next enable.
-
-Held. Yes, for the plan as written: it had no power-up bench and no pin rule
-for the time from supply to EN. In the built design (four pseudo-resistors
-of the Rf type and 3 pF) VREF comes within 1 mV of its final value 0.60 ms
-(fast) to 1.07 ms (slow) after the supply ramp, a thousand times longer than a
-calibration.
-
-Fix. A pin rule: EN may rise only 1.5 ms or more after VDD and IREF are valid
-(README, pin table). benches/powerup.sp ramps VDD and IREF from zero at each
-corner and prints the time for VREF and for the shaper baseline to come within
-1 mV of their final values; the project's rows vref_powerup and
-baseline_powerup hold both to 1.5 ms at tt, slow and fast. The plan's
-alternative, a per-enable bypass of the filter resistor, was built first and
-removed: opening and closing it stepped VREF by a few mV, which the CSA repeats
-about 18 times at its output, and gave false hits right after CAL_DONE
-(notes/failures.md, Channel). Calibration itself no longer touches VREF: the
-discriminator's calibration switches sit on VCAL, the buffer's output ahead of
-the filter.
-
-Status: fixed.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - CSA return as fast as the shaper: CR-RC of an exponential peaks at 12.5 mV/fC and 115 ns, 35 % undershoot
+     - high
+     - Rf a subthreshold NMOS above 100 MOhm with OUT as its source; Rpz is the Rf device repeated C1/Cf times on VGF; CSA and shaper on one VREF
+     - rows gain, peaking, enc; channel bench (pulses in consecutive frames)
+   * - R2
+     - a charge during calibration drives both preamplifier inputs above the pair's input range
+     - high
+     - matched NMOS switches put both inputs on VCAL (the buffer output, not VREF) while CAL is 1
+     - channel bench: code_quiet and code_disturbed (10 fC on the MSB decision)
+   * - R3
+     - trim step moves 1.41 times with temperature and unit mismatch
+     - high
+     - unit current from a gm replica of the preamplifier pair; units sized for sigma(I_u) under 1 %
+     - rows trim_range, offset_trimmed (20 seeds), trim_dnl
+   * - R4
+     - comp sampled on the clock edge that starts the next decision (hold race at fast)
+     - high
+     - pt_ctrl captures comp on the CLK fall and acts on the rise
+     - tests/test_pt_ctrl.py; channel bench; flow_hold row (open, next piece of work)
+   * - R5
+     - diode-loaded preamplifier reaches no gain of 4 to 6 with 0.45 V inputs
+     - medium
+     - diode loads carry about a fifth of the pair current, bleed sinks the rest; output common mode 0.4 V
+     - rows offset_untrimmed (printed), decision
+   * - R6
+     - a NAND set-reset latch after a latch that resets low forces DOUT to 1 every reset phase
+     - high
+     - NOR set-reset latch; the decision bench checks that DOUT holds through reset
+     - rows decision, hits_typical
+   * - R7
+     - decision bench can time the wrong edge or the preamplifier's settling
+     - medium
+     - every 1 mV cycle follows a 20 mV cycle of the opposite sign, set half a cycle before CK; CK 50 % to DOUT 50 %, worse polarity
+     - row decision (schematic and extracted)
+   * - R8
+     - ENC budget left out the folding sinks, R1 and R2, and the shaper OTA's broadband noise
+     - high
+     - pair 2 x 90 uA, long folding sinks, R1 115 kOhm, OTA gain-bandwidth set by its output capacitor
+     - row enc, with the extracted discriminator as load
+   * - R9
+     - R1 loads the CSA: 10 to 17 % of peak lost, moving with 1/gm
+     - medium
+     - CSA gm above 2 mS and R1 of 115 kOhm; R2/R1 = 3.5 takes up the rest
+     - row gain
+   * - R10
+     - shaper OTA too weak on 35 uA
+     - medium
+     - OTA pair 2 x 30 uA with a cascoded mirror (DC gain about 125); its loop gain at 1/tau is about 18, bounded by the noise budget's gain-bandwidth, and the gain row holds at every corner
+     - rows shaper_phase_margin, gain
+   * - R11
+     - the VCAL buffer and the VGF replica loop have no stability figure
+     - medium
+     - loop benches by double injection with their real loads
+     - own rows vcal_phase_margin, vgf_phase_margin
+   * - R12
+     - CI at its time limit before the extracted core; the offset bench is 145 of 180 CPU-minutes
+     - medium
+     - lock lists the longest benches first; offset bench with nine probes a search and a wait for CAL_DONE in place of a fixed 1.5 us
+     - CI wall time in each closing note
+   * - R13
+     - mid-scale DNL of the trim DAC: steps of 2.52 and 1.82 mV at codes 15 to 17 against a 2.00 mV mean
+     - medium
+     - every cell built from one repeated unit with its own switches, so drain voltage and capacitance a unit are the same in every cell
+     - own row trim_dnl (steps between codes 14 and 18, within 0.2 of a step); make trim-curve (doc/trim_curve.md)
+   * - R14
+     - a pulse in progress at CAL_DONE is counted as a hit
+     - medium
+     - open: HIT armed only by a decision below threshold after CAL_DONE, with a settle_hits row; built with the controller's next revision
+     - signoff/pending (settle_hits)
+   * - R15
+     - trim range falls to 23.7 mV at ss with low-resistance passives
+     - high
+     - the DAC's reference voltage is IREF x R taken across an rppd in the reference current's own path, and the replica difference is taken with matched drain voltages, so the step follows the rppd alone
+     - crossing rows trim_range and trim_dnl in signoff/crossings.toml; make crossings (doc/crossings.md)
+   * - R16
+     - a circuit fault planted in pt_disc's schematic is never simulated once pt_disc is extracted
+     - medium
+     - circuit faults go in blocks that stay schematic; the trim reference resistor sits in pt_bias; a test holds the resistor and capacitor sizes the layout script draws equal to the schematic's
+     - fault fault_circuit_bench; tests/test_layout_sizes.py
+   * - R17
+     - the model's agreement row cannot see a slip that scales both model and transistors
+     - medium
+     - open: the model prints its own gain, peaking, step, range and ENC, held by own rows; its DAC takes the measured trip point of every code
+     - signoff/pending (channel_model, fault_circuit_model)
+   * - S1
+     - first enable after power-up calibrates while the filtered VREF still settles
+     - medium
+     - pin rule: EN rises 1.5 ms or more after VDD and IREF are valid
+     - own rows vref_powerup and baseline_powerup (powerup bench)

@@ -1,34 +1,6 @@
-// pt_ctrl: calibration controller of the pace-tally channel.
-//
-// On each synchronised rise of EN the controller trims the discriminator by a
-// successive approximation over TRIM[4:0], each bit decided by a majority of
-// three comparisons while CAL holds both preamplifier inputs on the reference. Then it
-// releases the inputs, waits for them to settle on SHP and VTH, and raises
-// CAL_DONE; only from then on does the registered decision reach HIT.
-//
-// Timing (one CLK period = 25 ns at 40 MHz):
-//   - comp (the discriminator's DOUT, decided on the CLK/CK rise and held by
-//     its SR latch) is captured on the CLK fall, half a cycle after the
-//     decision, so a new decision can never race the capture (hold margin).
-//   - Everything else works on the CLK rise.
-//   - EN is asynchronous: low clears every register at once (asynchronous
-//     assert); a clock edge seen with EN low clears them too, so no register
-//     stays unknown even when no reset edge is ever seen. EN high is passed
-//     through a two-flop synchroniser before the sequence starts.
-//
-// Sequence after the synchronised rise (edge E0):
-//   E0        CAL = 1 (inputs on VCAL, half-step cell on); 8 cycles for
-//             the preamp inputs to settle on VCAL
-//   E8        bit 4: trial code 10000
-//   per bit   trial set on edge B0; the decision made on B0 is stale and the
-//             one made on B1 falls in the settling cycle: both are ignored;
-//             the decisions made on B2, B3, B4 are counted; on B5 the bit is
-//             kept if at least two of them were 1 (trip point still below
-//             zero), and the next trial bit is set on the same edge
-//   E33       last bit decided, CAL = 0
-//   E37       CAL_DONE = 1 (4 cycles for the inputs to settle on SHP, VTH)
-// With the synchroniser (E0 is the third CLK rise after EN rises) CAL_DONE
-// rises 39 to 40 cycles after EN.
+// ==========================================================================
+// pt_ctrl.sv   trim calibration controller and hit register
+// ==========================================================================
 
 `timescale 1ns/1ps
 

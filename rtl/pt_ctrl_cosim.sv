@@ -1,9 +1,8 @@
-// pt_ctrl_cosim: pt_ctrl with one input and one output vector, the form that
-// ngspice's d_cosim (Icarus, simulation="ivlng") connects by position.
-// In d_cosim the first node of a port vector is the most significant bit:
-// the instance [clk en comp] [hit cal_done cal trim4 .. trim0] in
-// rtl/pt_ctrl_cosim.spice maps onto the vectors below.
+// ==========================================================================
+// pt_ctrl_cosim.sv   pt_ctrl on one input and one output vector
+// ==========================================================================
 
+// d_cosim maps a port vector by position, first node = most significant bit.
 `timescale 1ns/1ps
 
 module pt_ctrl_cosim (

@@ -49,6 +49,28 @@ Each failure met while designing: symptom, cause, fix.
 - No noise data. Symptom: "no data saved for Noise analysis". Cause: a save
   list before .noise. Fix: the noise bench runs .noise before its save.
 
+- VGF loop gain 5 at slow. Symptom: the VGF replica loop has a DC gain of
+  about 50 at tt and 26 at fast but 5.3 at slow, and the replica draws
+  1.25 nA where the chain's ratio gives 1.41 nA. Cause: at 1.08 V and -20 C
+  the replica drain rd sits at 1.03 V (VCAL plus the replica's and the
+  follower's Vgs, both with body effect), leaving 48 mV across the two-unit
+  PMOS source xmc7, which is then out of saturation. Fix: none. The phase
+  margin stays above 90 degrees and Rf and Rpz share VGF. A follower four
+  times wider raises the slow loop gain to 23 but drops the fast one to 7,
+  because the replica then has only 80 mV of Vds at 85 C.
+- Planted fault not caught. Symptom: the VCAL buffer's output capacitor xcb
+  drawn at a tenth of its size left vcal_phase_margin met (72.1, 74.5 and
+  71.1 degrees against 69.9, 71.9 and 68.4). Cause: the margin is set by the
+  buffer's NMOS mirror and input stage, and xcb is only part of the
+  capacitance on VCAL, so a smaller xcb moves the crossover to where the phase
+  recovers. Fix: the fault is a mirror ratio slip instead (xmb4 six times its
+  diode), which gives 55.6, 57.3 and 54.9 degrees.
+- Phase margin of 400 degrees. Symptom: a loop-bench variant with the output
+  capacitor wired to the buffer's non-inverting input printed pm_deg near 400
+  and met the row. Cause: the unwrapped phase cph(t) climbed above zero at
+  crossover. Fix: both loop benches fold the crossover phase into (-360, 0]
+  before adding 180 degrees.
+
 ## Discriminator (pt_disc)
 
 - PMOS far weaker than its width. Symptom: a 40 um single-finger PMOS drew
@@ -72,6 +94,37 @@ Each failure met while designing: symptom, cause, fix.
   preamp's Cgd to its inputs. Fix: 2 um x 0.13 um latch inputs: 0.27 fC
   (0.3 mV on 1 pF), ~30 mV at the preamp outputs; the slow decision went from
   1.6 to 1.9 ns.
+- Mid-scale step error of the trim DAC. Symptom: trip points of -1.04,
+  +1.48 and +3.30 mV at codes 15, 16 and 17 (steps 2.52 and 1.82 mV), while a
+  DC sweep of the preamplifier outputs gave even 2.03 mV steps. Cause: cells
+  of different device sizes (multi-finger sources, switches of two widths) put
+  capacitance on OUTP and OUTN that is not proportional to their current, and
+  the latch's kickback at each decision turned that imbalance into a
+  code-dependent offset that jumps at the MSB. Fix: every cell built from one
+  repeated unit with its own pair of switches.
+- Trim step spread of 0.87 to 1.16 over corners. Symptom: 1.56 mV at ss with
+  low-resistance passives (range 23.7 mV) and 2.56 mV at ff with high ones.
+  Cause: the replica's input voltage came from a PMOS copy of IB_PRE (pt_bias's
+  copies move by 4 % over the supply range, the PMOS copy by more) and the
+  difference current passed an NMOS mirror whose output sat 0.2 to 0.4 V above
+  its diode. Fix: the reference voltage is IREF x R across an rppd in the
+  reference current's own path (no copy), the replica is a full copy of the
+  preamplifier pair, and the difference mirror is 10 um long with a cascode.
+  The step now follows the rppd within a few percent.
+- Mid-scale step error left with identical units. Symptom: the step from
+  code 15 to 16 was 0.2 mV (tt) to 0.35 mV (fast, ff with wcs passives) wider
+  than the others. Cause: each bit's switches shared one gate line and one
+  driver, so the kickback coupled into the gate lines with a time constant that
+  grew with the cell's size, not in proportion to its current. Fix: each unit
+  carries its own two switch drivers; the steps between codes 14 and 18 agree
+  within 0.05 mV.
+- Decision memory of the latch. Symptom: with a constant input 0.15 mV below
+  the trip point, DOUT alternated 0, 1, 0, 1, and trim bisections moved by
+  0.1 to 0.2 mV between runs. Cause: the NOR set-reset latch loaded S and R
+  with gate capacitances that depend on its stored state, so each decision
+  biased the next one the other way by about 1.5 mV at the latch input. Fix: S
+  and R drive two equal inverters, always in the same state during the
+  decision, and a NAND set-reset latch after them.
 - Trim search stuck at one probe. Symptom: the bisection repeated one level.
   Cause: control vectors belong to a plot, and after `reset` every net is saved
   again, so `let lo = ...` wrote into the transient's vector of the net "lo",

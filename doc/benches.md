@@ -1,0 +1,61 @@
+# pace-tally testbenches
+
+## 1. Files and figures
+
+Each testbench is a plain ngspice deck in `benches/`, run by `signoff` in its
+own folder ($SIGNOFF_DIR). Where a Python `post` from `meas/` computes the
+figures, the deck writes plain text files there and the post prints
+`name = number` lines. A file that is missing, empty or not of the form below
+makes the post exit non-zero, so it never prints a figure it did not measure.
+The table lists the files of each such testbench.
+
+| bench | file | columns (whitespace separated, SI units) | post prints |
+|---|---|---|---|
+| pulse | `pulse.dat` | `wrdata pulse.dat v(shp) idet`: t, v(shp), t, idet (A, positive into DET) | gain_mv_fc, peaking_ns, baseline_v |
+| noise | `noise_tran.dat` | as pulse.dat, a 1 fC pulse | |
+| noise | `noise_spec.dat` | `wrdata noise_spec.dat onoise_spectrum`: f, output noise (V/rtHz) at the shaper output | enc_e (1 kHz to 1 GHz) |
+| trim | `trip_codeNN.dat` for codes 0, 14 to 18 and 31 | one line per probe: INP - VTH (V), decision (0 or 1) | range_mv, step_mv, step_14_mv to step_17_mv, dnl_step |
+| trim_curve | `trip_codeNN.dat` for every code | as for trim | range_mv, step_mv, dnl_step, inl_step |
+| offset | `trip_untrimmed.dat`, `trip_trimmed.dat` | as for trim | untrimmed_mv, trimmed_mv (magnitudes) |
+| frames | `frames.dat`, `frames.sched` | `wrdata frames.dat v(dout)`: t, v; schedule: a line `vdd V`, then one line per frame `frame t_start t_end expected` (expected 0 or 1) | errors |
+| channel | `channel.dat`, `channel.sched` | wrdata of hit, cal_done, en, trim4..trim0 (t, v pairs); schedule: `vdd V`, `period T`, one `en_rise T` per enable in order, then the frames as above | cal_done_cycles, missed_hits, false_hits, early_hits, code_quiet, code_disturbed (the deck itself prints idd_ua) |
+
+The loop benches (csa_loop, shaper_loop, vcal_loop, vgf_loop), decision and
+powerup write no files. Their decks print pm_deg and ugf_mhz, decision_ns, and
+vref_settle_us and base_settle_us themselves. shaper_loop also prints t_tau,
+the loop gain at 1/(2 pi tau). The channel deck also prints its own idd_ua,
+baseline, peak1 and q1_mv. The command bench rules (pt_disc.toml) runs
+`layout/rules.py` on the drawn GDS and prints lu_b_violations and
+wide_metal_violations.
+
+## 2. Methods
+
+The trip point is the midpoint between the highest probe that decided 0 and
+the lowest that decided 1. Probes that contradict each other (a 1 below a 0)
+are an error, not a trip point. trim, trim_curve and offset run one transient
+each and probe by bisection, three clock cycles a probe, reading DOUT 8 ns
+after the third CK rise. A trim code gets four more cycles to settle. Each trim
+code's bracket is set from the trip point of the code searched before it, so
+a step outside 0.5 to 6 mV fails the search rather than giving a figure.
+
+The decision bench sets each input half a cycle before the CK rise that
+decides it, and each 1 mV level follows a 20 mV level of the opposite sign, so
+DOUT must switch at every timed decision. It prints no figure if a decision is
+wrong, is not held through the reset half-cycle, or its edge falls outside its
+half-cycle. The figure is the worst of the four 1 mV decisions.
+
+The loop benches open the loop at one point and inject a series voltage and a
+shunt current there (Middlebrook's double injection), with every real load of
+the loop in place. vcal_loop holds CAL high, so the closed calibration switches
+load VCAL with both preamplifier inputs.
+
+The noise bench gives an estimate: ngspice has no periodic noise analysis, so
+the latch is held in reset (CK low) during `.noise`. KLU breaks `.noise`, so
+the default solver is kept there.
+
+A frame holds a hit when the sampled output is above half the supply at any
+point inside it. The pulse, noise and loop benches hold each block with its
+real neighbours: pt_bias feeds it, the CSA drives the shaper, the shaper drives
+pt_disc, and the detector is a current pulse into 1 pF. Digital inputs (CK,
+CAL, TRIM) come from kit standard cells driven through a real source impedance
+with real edges.
