@@ -3,6 +3,7 @@
 #   make channel      the whole channel at typical, with its plot
 #   make layout       the drawn discriminator core, build/gds/pt_disc.gds
 #   make layout-plot  its picture, doc/plots/pt_disc_layout.png
+#   make extract      its extracted netlist, fingers merged
 #   make test         Python tests, then `signoff run` on each configuration in
 #                     signoff/, then the pending list
 #   make trim-curve   trip point at every trim code, doc/trim_curve.md
@@ -49,8 +50,16 @@ doc/plots/pt_disc_layout.png: build/gds/pt_disc.gds layout/plot_layout.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_layout.py
 
+# Extracted core: Magic's netlist from signoff, fingers merged for simulation.
+.PHONY: extract
+extract: build/extracted/pt_disc_merged.spice
+
+build/extracted/pt_disc_merged.spice: build/gds/pt_disc.gds layout/merge_fingers.py $(wildcard cells/pt_disc*.spice)
+	signoff extract signoff/pt_disc.toml pt_disc
+	$(PYTHON) layout/merge_fingers.py build/extracted/pt_disc.spice $@
+
 # signoff/pt_disc.toml judges the drawn core.
-signoff: layout
+signoff: extract
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
@@ -68,11 +77,11 @@ test: pytest signoff
 	@cat signoff/pending
 
 # Records outside CI, written into doc/ (misses included).
-trim-curve: rtl layout
+trim-curve: rtl extract
 	signoff sim signoff/pace_tally.toml trim_curve --corner tt,slow,fast -j 3 --out build/trim_curve
 	$(PYTHON) scripts/trim_curve.py build/trim_curve/spec/trim_curve doc/trim_curve.md doc/plots/trim_curve.png
 
-crossings: rtl layout
+crossings: rtl
 	signoff sim scripts/crossings.toml pulse csa_loop shaper_loop vcal_loop vgf_loop decision trim offset \
 	  -j $(JOBS) --out build/crossings
 	$(PYTHON) scripts/crossings.py scripts/crossings.toml build/crossings/spec/values.csv doc/crossings.md

@@ -12,12 +12,12 @@ xmp   OUTN IP   TAIL TAIL sg13_lv_pmos w=20u l=0.5u ng=4  $ weak inversion; 10 u
 xmn   OUTP IN   TAIL TAIL sg13_lv_pmos w=20u l=0.5u ng=4
 
 * diode loads
-xln   OUTN OUTN VSS VSS sg13_lv_nmos w=2u l=3u          $ ~3.3 uA; gain 5.3 to 5.6, CM ~0.4 V
+xln   OUTN OUTN VSS VSS sg13_lv_nmos w=2u l=3u          $ ~5 uA: gain ~4.3, CM ~0.4 V
 xlp   OUTP OUTP VSS VSS sg13_lv_nmos w=2u l=3u
 
 * bleed sinks
 xmbr  NB   IB   VDD VDD sg13_lv_pmos w=10u l=1u ng=2
 xnb   NB   NB   VSS VSS sg13_lv_nmos w=5u l=4u ng=5
-xbln  OUTN NB   VSS VSS sg13_lv_nmos w=9u l=4u ng=9     $ 9 uA; long, for sigma(Vt) 0.65 mV
-xblp  OUTP NB   VSS VSS sg13_lv_nmos w=9u l=4u ng=9
+xbln  OUTN NB   VSS VSS sg13_lv_nmos w=8u l=4u ng=8     $ 8 uA; long, for sigma(Vt) 0.7 mV
+xblp  OUTP NB   VSS VSS sg13_lv_nmos w=8u l=4u ng=8
 .ends pt_disc_preamp

@@ -131,6 +131,79 @@ Each failure met while designing: symptom, cause, fix.
   not the loop variable. Fix: loop variables in the const plot with names no
   net has, and the save list given again after each reset.
 
+## Layout (layout/pt_disc.py)
+
+- Contacts of the bit inverters too close (Cnt.b). Symptom: 6 Cnt.b errors,
+  one in each DAC bit inverter. Cause: the PMOS and NMOS gate bars face each
+  other across a 0.92 um gap and each carried a contact, 0.10 um apart. Fix:
+  only the PMOS bar has a contact. The NMOS gate reaches it by a plain poly
+  bar, and both pads share one Metal1 pad.
+- Gate stubs of the input pair rows meet (M1.b). Symptom: 14 M1.b errors in
+  the gate region of both pair blocks. Cause: A in one row sits over B in the
+  other. Both rows had their contact at the gate's centre, so a stub down to
+  GN and a stub up to GP lay on the same x, 0.16 um apart at their via pads.
+  Fix: contacts at the left end of the gate in the lower row and at the right
+  end in the upper row. The stubs are now 0.5 um apart.
+- One-pin track under the Metal2 minimum area (M2.d). Symptom: one M2.d error
+  at the clock inverter's CKB track. Cause: a track with one strip and its
+  lane on the same x is only 0.29 um long (0.064 um2 against 0.144 um2). Fix:
+  every track grows to at least 0.7 um. The grown CKB track then came within
+  0.19 um of the QD track (M2.b), so CKB moved to the second track level above
+  the NMOS row.
+- Label pin wider than its line (Pin.e). Symptom: two Pin.e errors at the CK
+  label. Cause: the 0.2 um pin box stuck out of the 0.16 um Metal1 line. Fix:
+  pin boxes are 0.16 um square.
+- NB stub next to a switch stub (M1.b). Symptom: one M1.b error between xnb
+  and the input switches. Cause: xnb's stub up to the NB trunk and xsc's stub
+  down to the CAL trunk ended on nearly the same x, their via pads 0.16 um
+  apart diagonally. Fix: xnb reaches the NB trunk from its last contact, far
+  from the switches.
+- LVS: two NMOS and two PMOS short in the layout. Symptom: 98 NMOS and 60 PMOS
+  in the layout against 100 and 62; VDD and VSS short of two bodies each.
+  Cause: the latch was drawn from the NOR set-reset version of
+  pt_disc_latch.spice. The file had since become a NAND set-reset latch with
+  inverters on S and R. Fix: the latch is drawn from a table of its S half
+  (size, place, strip nets, gate), mirrored for the R half, so a change in the
+  file is a change in the table.
+- Driver supply strips under the Metal1 minimum area (M1.d). Symptom: 32 M1.d
+  errors, one at each switch driver's NMOS. Cause: the middle strip of the
+  two-finger driver NMOS (0.3 um fingers) is boxed in by the SB and ST lines,
+  so only a via pad sits on it: 0.06 um2. Fix: a 0.26 x 0.40 um Metal1 pad
+  over the strip, within the 0.18 um space left to the SB and ST lines.
+- Off-grid SB and ST vias; a via without Metal2 (OffGrid, M2.c1). Symptom: 256
+  off-grid Metal1 and Via1 shapes and 12 M2.c1 errors in the switch row.
+  Cause: the vias sat at the centre of a join whose ends are on the 5 nm grid
+  but whose centre is not. Units alone in their bit (bit 0, half-step) had the
+  via but no track. Fix: vias at fixed grid offsets from the unit's side, and
+  none where the bit has one unit.
+- Decision on the extracted core: each 1 mV decision repeats the one before.
+  Symptom: at slow, the decision bench on the first extracted core printed no
+  figure. DOUT followed only the 20 mV decisions; every 1 mV decision gave the
+  previous result (t_up1 26.8 ns, one cycle late). The schematic gives 1.94
+  ns. Cause: the preamplifier's outputs settle too slowly. After a 20 mV
+  decision OUTP - OUTN must swing about 90 mV back within the half cycle (12.5
+  ns). The schematic settles with a time constant of 2.1 ns; the first layout
+  had 92 fF on each output, 55 fF of it between OUTP and OUTN (adjacent trunks
+  in two switch banks and in both sink rows), and settled with 6.7 ns.
+  Capacitors added to the schematic bench show the budget: 12 fF to ground and
+  4 fF between the outputs pass (2.01 ns), as does 20 fF with none between
+  (2.01 ns); 27 fF and 10 fF fail, as does 36 fF and 15 fF. Fix in the layout:
+  OUTP and OUTN tracks 0.9 um apart with VSS between them in the switch row,
+  one central switch row (the per-bit DAC cell allows it) in place of two
+  banks spanning the array, trunks cut to their pins. The outputs now carry 41
+  fF (OUTP) and 51 fF (OUTN), 9 fF between them, which is still above the
+  budget. Still open: the circuit needs more settling margin (a faster
+  preamplifier output pole, for example lower load resistance) or a bench with
+  more time for the input step; the layout alone cannot bring the loads under
+  20 fF.
+- The DAC schematic changed twice while it was drawn. Symptom: LVS mismatches
+  of 58, then 104, NMOS and PMOS. Cause: pt_disc_dac.spice went from shared
+  bit inverters to a driver pair in every unit, then to one cell per bit
+  (common C, SB and ST nets, n fingers). Fix: each unit keeps one switch pair
+  and one driver, grouped by bit in one row, with the bit's C, SB and ST nets
+  joined on tracks. LVS merges the parallel fingers into the cell file's
+  devices.
+
 ## Controller and measurement (rtl/, meas/)
 
 - Reset check failed on known outputs. Symptom: the controller bench reported
