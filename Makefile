@@ -1,13 +1,6 @@
-# pace-tally: build, main job and tests.
-#   make / make rtl   compile the controller for ngspice d_cosim (Icarus)
-#   make channel      the whole channel at typical, with its plot
-#   make layout       the drawn discriminator core, build/gds/pt_disc.gds
-#   make layout-plot  its picture, doc/plots/pt_disc_layout.png
-#   make extract      its extracted netlist, fingers merged
-#   make test         Python tests, then `signoff run` on each configuration in
-#                     signoff/, then the pending list
-#   make trim-curve   trip point at every trim code, doc/trim_curve.md
-#   make crossings    shortest benches at the crossings, doc/crossings.md
+# ==========================================================================
+# Makefile   build, main job, tests and records of pace-tally
+# ==========================================================================
 
 IVERILOG ?= iverilog
 PYTHON   ?= python3
@@ -17,7 +10,7 @@ KLAYOUT  ?= klayout
 RTL_SRC := rtl/pt_ctrl_cosim.sv rtl/pt_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl channel test pytest signoff clean trim-curve crossings
+.PHONY: all rtl channel test pytest signoff clean trim-curve crossings compare-extracted
 
 all: rtl
 
@@ -29,7 +22,7 @@ build/rtl/pt_ctrl_cosim.vvp: $(RTL_SRC)
 
 # Main job: the channel bench at typical (two calibrations, frames with and
 # without charge), its figures, and doc/plots/channel_tt.png.
-channel: rtl
+channel: rtl extract
 	signoff sim signoff/pace_tally.toml channel --corner tt --out build/channel
 	$(PYTHON) scripts/plot_channel.py build/channel/spec/channel/tt doc/plots/channel_tt.png
 
@@ -58,19 +51,31 @@ build/extracted/pt_disc_merged.spice: build/gds/pt_disc.gds layout/merge_fingers
 	signoff extract signoff/pt_disc.toml pt_disc
 	$(PYTHON) layout/merge_fingers.py build/extracted/pt_disc.spice $@
 
-# signoff/pt_disc.toml judges the drawn core.
-signoff: extract
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration whole; the verdict is the last line of each run. A FAIL or
-# ERROR stops make; SIGNOFF OPEN means every miss is in signoff/pending.
-signoff: rtl
-	@for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c -j $(JOBS) || exit 1; \
-	done
+# ERROR fails make; SIGNOFF OPEN means every miss is in signoff/pending. The
+# small configurations run beside the channel's, which holds CI's longest runs.
+MAIN_CONFIG   := signoff/pace_tally.toml
+SMALL_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
+signoff: rtl extract
+	@mkdir -p build/logs
+	@for c in $(SMALL_CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  ( signoff run $$c -j 2 > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; \
+	signoff run $(MAIN_CONFIG) -j $(JOBS); status=$$?; \
+	wait; \
+	for c in $(SMALL_CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/logs/$$n.log; \
+	  [ "$$(cat build/logs/$$n.rc)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 	@echo "== signoff/pending"
@@ -85,6 +90,12 @@ crossings: rtl
 	signoff sim scripts/crossings.toml pulse csa_loop shaper_loop vcal_loop vgf_loop decision trim offset \
 	  -j $(JOBS) --out build/crossings
 	$(PYTHON) scripts/crossings.py scripts/crossings.toml build/crossings/spec/values.csv doc/crossings.md
+
+# Schematic against extracted: needs the whole run of make test first.
+compare-extracted: rtl extract
+	signoff sim signoff/pace_tally.toml offset decision noise channel --schematic -j $(JOBS) --out build/compare_schematic
+	$(PYTHON) scripts/compare_extracted.py build/compare_schematic/spec/values.csv \
+	  build/signoff/pace_tally/spec/values.csv doc/extracted_table.md
 
 clean:
 	rm -rf build

@@ -234,14 +234,18 @@ on VCAL, a low-impedance buffer output, never on VREF.
 ### 7.2 Preamplifier
 
 A PMOS input pair on 20 uA (20/0.5 um in four fingers, weak inversion, gm/Id
-17 to 21) drives diode-connected NMOS loads that carry only about 3.3 uA,
-because bleed sinks beside them take 9 uA each. The loads' gm is then small
-against the pair's (gain 5.3 to 5.6 over corners) while their Vgs holds the
-output common mode near 0.4 V, where the latch's PMOS inputs still work at
-slow. The pair's bulks sit on their common source for headroom: inputs near
-0.45 V put the source at about 0.93 V at slow. Each pair device has 10 um2 of
-gate (sigma(Vt) 0.7 mV), and the long bleed sinks add about 0.5 mV at the input.
-The trim DAC injects its currents into OUTP and OUTN.
+17 to 21) drives diode-connected NMOS loads that carry only about 5 uA,
+because bleed sinks beside them take 8 uA each. The loads' gm is then small
+against the pair's (gain about 4.3) while their Vgs holds the output common
+mode near 0.4 V, where the latch's PMOS inputs still work at slow. The gain is
+set by the settling of the outputs: after a decision with 20 mV of overdrive,
+the outputs must come back within the 12.5 ns half-cycle before the next
+decision, and a higher gain (5.3, with 9 uA sinks) left no room for the wiring
+of the drawn core at slow. The pair's bulks sit on their common source for
+headroom: inputs near 0.45 V put the source at about 0.93 V at slow. Each pair
+device has 10 um2 of gate (sigma(Vt) 0.7 mV), and the long bleed sinks add
+about 0.5 mV at the input. The trim DAC injects its currents into OUTP and
+OUTN.
 
 ### 7.3 Latch
 
@@ -271,15 +275,17 @@ The difference is taken by a 10 um long NMOS mirror and a cascode held by the
 replica's tail node, so the mirror's drains stay within a few tens of mV of each
 other at every corner.
 
-Every cell is built from one repeated unit: a PMOS source (0.5/10 um, 5 um2,
-sigma(I_u) about 0.7 %) with its own pair of steering switches and its own two
-switch drivers. Cells of 1, 2,
-4, 8 and 16 units steer into OUTN when their bit is 1 (raising the trip point)
-and into OUTP when it is 0, so the difference is (2 code - 31) I_u and the trip
-point (code - 15.5) steps. Identical units give every cell the same drain
-voltage, the same capacitance and the same gate drive a unit, which removes the
-mid-scale step error that mixed-size cells and shared bit drivers had. The
-half-step unit adds one unit into OUTP while CAL is 1 and into VSS otherwise.
+Every cell is built from one repeated unit: a PMOS source finger (0.5/10 um,
+5 um2, sigma(I_u) about 0.7 %) with one finger of each steering switch and one
+finger of each of its two switch drivers. Cell N is 2^N such fingers on one
+node, so its current, its capacitance on OUTP and OUTN and the strength of its
+gate drive all scale with its weight. Cells of 1, 2, 4, 8 and 16 units steer
+into OUTN when their bit is 1 (raising the trip point) and into OUTP when it is
+0, so the difference is (2 code - 31) I_u and the trip point (code - 15.5)
+steps. Mixed device sizes, and one fixed-size driver for every bit, had given
+a mid-scale step error of up to 0.5 mV, because the latch's kickback then
+coupled into each cell out of proportion to its weight. The half-step unit adds
+one unit into OUTP while CAL is 1 and into VSS otherwise.
 
 ## 8. pt_afe and pt_channel
 

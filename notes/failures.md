@@ -111,6 +111,23 @@ Each failure met while designing: symptom, cause, fix.
   reference current's own path (no copy), the replica is a full copy of the
   preamplifier pair, and the difference mirror is 10 um long with a cascode.
   The step now follows the rppd within a few percent.
+- Decision on the drawn core. Symptom: at slow, on the first extracted core,
+  every 1 mV decision after a 20 mV one repeated the previous result. Cause:
+  the preamplifier outputs (about 30 kOhm, 70 fF on the schematic) settle with
+  a 2.1 ns time constant, and the drawn wiring added 40 to 50 fF on each
+  output. A preamplifier at twice the current (2.9 ns at slow on the
+  schematic, because its larger pair slowed the inputs) and smaller loads
+  (2.4 ns, a larger kick on a lighter node) did not help. Fix: bleed sinks of
+  8 uA in place of 9, so the loads carry more of the pair current: gain 4.3,
+  2.20 ns on the schematic, 2.33 ns with 40 fF added on each output, and a
+  wiring budget for the layout.
+- Simulation time tripled. Symptom: an offset run took 335 s against 143 s
+  for the previous discriminator. Cause: one switch pair and two drivers a
+  unit made about 300 devices of pt_disc, and the d_cosim bridges lowered
+  ngspice's trtol to 1 for the whole circuit. Fix: cells of unit fingers with
+  drivers scaled per bit (the DNL stays below 0.05 step), trtol kept at 7 in
+  the benches with d_cosim (the same trip points, 1.5 times faster), and the
+  extracted netlist simulated with its parallel fingers merged.
 - Mid-scale step error left with identical units. Symptom: the step from
   code 15 to 16 was 0.2 mV (tt) to 0.35 mV (fast, ff with wcs passives) wider
   than the others. Cause: each bit's switches shared one gate line and one
