@@ -82,8 +82,8 @@ test: pytest signoff
 	@cat signoff/pending
 
 # Records outside CI, written into doc/ (misses included).
-trim-curve: rtl extract
-	signoff sim signoff/pace_tally.toml trim_curve --corner tt,slow,fast -j 3 --out build/trim_curve
+trim-curve: rtl
+	signoff sim signoff/pace_tally.toml trim_curve --corner tt,slow,fast --schematic -j 3 --out build/trim_curve
 	$(PYTHON) scripts/trim_curve.py build/trim_curve/spec/trim_curve doc/trim_curve.md doc/plots/trim_curve.png
 
 crossings: rtl
