@@ -10,7 +10,7 @@ KLAYOUT  ?= klayout
 RTL_SRC := rtl/pt_ctrl_cosim.sv rtl/pt_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl channel test pytest signoff clean trim-curve crossings compare-extracted
+.PHONY: all rtl channel test pytest rules signoff clean trim-curve crossings compare-extracted
 
 all: rtl
 
@@ -48,7 +48,7 @@ doc/plots/pt_disc_layout.png: build/gds/pt_disc.gds layout/plot_layout.py
 extract: build/extracted/pt_disc_merged.spice
 
 build/extracted/pt_disc_merged.spice: build/gds/pt_disc.gds layout/merge_fingers.py $(wildcard cells/pt_disc*.spice)
-	signoff extract signoff/pt_disc.toml pt_disc
+	signoff extract signoff/pt_disc.toml pt_disc -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/pt_disc.spice $@
 
 
@@ -77,7 +77,15 @@ signoff: rtl extract
 	done; \
 	exit $$status
 
-test: pytest signoff
+# own rule counts on the drawn core (LU.b, wide-metal space), 0 or CI fails
+rules: layout
+	@mkdir -p build/logs
+	$(PYTHON) layout/rules.py build/gds/pt_disc.gds pt_disc > build/logs/rules.txt
+	@cat build/logs/rules.txt
+	@grep -qx 'lu_b_violations = 0' build/logs/rules.txt
+	@grep -qx 'wide_metal_violations = 0' build/logs/rules.txt
+
+test: pytest rules signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

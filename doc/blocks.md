@@ -287,6 +287,27 @@ a mid-scale step error of up to 0.5 mV, because the latch's kickback then
 coupled into each cell out of proportion to its weight. The half-step unit adds
 one unit into OUTP while CAL is 1 and into VSS otherwise.
 
+### 7.5 Layout
+
+pt_disc is drawn by `layout/pt_disc.py` from the kit's PCells, placed and wired
+by explicit coordinates (90.5 x 100.5 um). The matching it needs is drawn as
+follows.
+
+| group | arrangement |
+|---|---|
+| preamplifier pair | two rows of single 5 um fingers, D A B B A D over D B A A B D, in their own well tied to the common source |
+| DAC replica pair | the same pattern and orientation beside the preamplifier pair, in its own well |
+| loads and bleed sinks | interdigitated rows with dummies at both ends, the loads split in halves and cross-coupled |
+| DAC | one row of upright source units, each under its own switch and driver unit; bits 4 to 1 in two mirrored groups about the centre, bit 0 at the centre, the reference units at both ends, dummies at the row ends |
+| latch | the S half mirrored about the axis for the R half, the set-reset latch and buffers in a stage of their own above it |
+
+Substrate ties run in rows between the device rows, and every port is labelled
+on metal in the top cell. The outputs OUTP and OUTN carry about 29 and 32 fF of
+wiring (5.5 fF between them), and the DAC's cell nodes 11 fF or less, because
+the settling of these nodes sets the decision time at slow. The extracted
+netlist is simulated with its parallel fingers merged into one device each
+(`layout/merge_fingers.py`) and its shorted dummies dropped.
+
 ## 8. pt_afe and pt_channel
 
 pt_afe wires pt_bias, pt_csa, pt_shaper and pt_disc with estimated wire loads
