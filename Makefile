@@ -20,13 +20,13 @@ build/rtl/pt_ctrl_cosim.vvp: $(RTL_SRC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s pt_ctrl_cosim -o $@ $(RTL_SRC)
 
-# Main job: the channel bench at typical (two calibrations, frames with and
-# without charge), its figures, and doc/plots/channel_tt.png.
+# main job: whole channel at typical, with its plot
 channel: rtl extract
 	signoff sim signoff/pace_tally.toml channel --corner tt --out build/channel
 	$(PYTHON) scripts/plot_channel.py build/channel/spec/channel/tt doc/plots/channel_tt.png
 
-# Drawn discriminator core: the kit's PCells load through KLAYOUT_PATH.
+# drawn discriminator core
+# The kit's PCells load only through KLAYOUT_PATH.
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout layout-plot
@@ -43,7 +43,9 @@ doc/plots/pt_disc_layout.png: build/gds/pt_disc.gds layout/plot_layout.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_layout.py
 
-# Extracted core: Magic's netlist from signoff, fingers merged for simulation.
+# extracted core, fingers merged
+# -D merged= empties the extracted key for this one command: signoff reads
+# that file before it extracts, and it is made from the extraction.
 .PHONY: extract
 extract: build/extracted/pt_disc_merged.spice
 
@@ -51,13 +53,13 @@ build/extracted/pt_disc_merged.spice: build/gds/pt_disc.gds layout/merge_fingers
 	signoff extract signoff/pt_disc.toml pt_disc -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/pt_disc.spice $@
 
-
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration whole; the verdict is the last line of each run. A FAIL or
-# ERROR fails make; SIGNOFF OPEN means every miss is in signoff/pending. The
-# small configurations run beside the channel's, which holds CI's longest runs.
+# every configuration whole
+# A FAIL or ERROR fails make; SIGNOFF OPEN means every miss is in
+# signoff/pending. The small configurations run beside the main one, which
+# holds CI's longest runs.
 MAIN_CONFIG   := signoff/pace_tally.toml
 SMALL_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
@@ -89,7 +91,7 @@ test: pytest rules signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# Records outside CI, written into doc/ (misses included).
+# records outside CI, written into doc/
 trim-curve: rtl
 	signoff sim signoff/pace_tally.toml trim_curve --corner tt,slow,fast --schematic -j 3 --out build/trim_curve
 	$(PYTHON) scripts/trim_curve.py build/trim_curve/spec/trim_curve doc/trim_curve.md doc/plots/trim_curve.png
@@ -99,7 +101,7 @@ crossings: rtl
 	  -j $(JOBS) --out build/crossings
 	$(PYTHON) scripts/crossings.py scripts/crossings.toml build/crossings/spec/values.csv doc/crossings.md
 
-# Schematic against extracted: needs the whole run of make test first.
+# schematic against extracted, after a whole make test
 compare-extracted: rtl extract
 	signoff sim signoff/pace_tally.toml offset decision noise channel --schematic -j $(JOBS) --out build/compare_schematic
 	$(PYTHON) scripts/compare_extracted.py build/compare_schematic/spec/values.csv \

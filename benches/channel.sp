@@ -1,14 +1,7 @@
 channel: pt_channel with pt_ctrl in d_cosim, two calibrations and eight frames
-* The whole channel on transistors with its controller in the loop.
-*   1.0 us   1 fC pulse with EN low: baseline and 1 fC peak at this corner;
-*            the threshold is set to that peak (baseline + 1 fC) at 2.4 us.
-*   2.6 us   10 fC pulse with EN low: no hit may show.
-*   4.0 us   EN rises: quiet calibration (code_quiet).
-*   5.5 us   EN falls; 6.0 us EN rises again, with a 10 fC pulse timed so
-*            that the shaper peaks during the MSB comparisons (code_disturbed).
-*   7.5 us   eight 1 us frames: 2 fC, 2 fC, 0, 0, 2 fC, 0, 2 fC, 0.
-* meas.frames reads channel.dat and channel.sched; the deck prints idd_ua, the
-* mean supply current over two empty frames with the clock running.
+* ==========================================================================
+* channel.sp   whole channel: two calibrations, eight frames
+* ==========================================================================
 .include ../cells/pt_afe.spice
 .include ../cells/pt_channel.spice
 .param vdd=1.2
@@ -22,27 +15,27 @@ iref vdd iref dc 5u
 ciref iref 0 0.5p
 cdet det 0 1p
 vdm dsrc det dc 0
-* 1 fC, then 10 fC with EN low, then 10 fC on the MSB decision of the second calibration.
+* detector: 1 fC and 10 fC with EN low, 10 fC on the second MSB decision
 iqa 0 dsrc pwl(0 0 1u 0 {1u+1n} {i1} {1u+tw-1n} {i1} {1u+tw} 0
 + 2.6u 0 {2.6u+1n} {10*i1} {2.6u+tw-1n} {10*i1} {2.6u+tw} 0
 + 6.1u 0 {6.1u+1n} {10*i1} {6.1u+tw-1n} {10*i1} {6.1u+tw} 0)
-* The frames: 2 fC in frames 0, 1, 4 and 6.
+* frames: 2 fC in frames 0, 1, 4 and 6
 iqf 0 dsrc pwl(0 0
 + {tf0+0u+tpos} 0 {tf0+0u+tpos+1n} {2*i1} {tf0+0u+tpos+tw-1n} {2*i1} {tf0+0u+tpos+tw} 0
 + {tf0+1u+tpos} 0 {tf0+1u+tpos+1n} {2*i1} {tf0+1u+tpos+tw-1n} {2*i1} {tf0+1u+tpos+tw} 0
 + {tf0+4u+tpos} 0 {tf0+4u+tpos+1n} {2*i1} {tf0+4u+tpos+tw-1n} {2*i1} {tf0+4u+tpos+tw} 0
 + {tf0+6u+tpos} 0 {tf0+6u+tpos+1n} {2*i1} {tf0+6u+tpos+tw-1n} {2*i1} {tf0+6u+tpos+tw} 0)
-* Threshold through 10 kOhm with 1 pF at the pin; set from the measured 1 fC peak.
+* threshold, set to the 1 fC peak measured at 2.4 us
 vvth vthsrc 0 dc 0.9
 rvth vthsrc vth 10k
 cvth vth 0 1p
-* 40 MHz clock and EN with 200 ps edges through 50 Ohm.
+* clock and EN, 200 ps edges
 vclk clksrc 0 pulse(0 {vdd} 10n 200p 200p 12.3n 25n)
 rclk clksrc clk 50
 ven ensrc 0 pwl(0 0 4u 0 {4u+200p} {vdd} 5.5u {vdd} {5.5u+200p} 0 6u 0 {6u+200p} {vdd})
 ren ensrc en 50
 xch vdd 0 det iref vth clk en hit cal_done trim4 trim3 trim2 trim1 trim0 pt_channel
-* Each output drives its next stage, a kit buffer.
+* output loads, kit buffers
 xlh  hitb  hit      vdd 0 sg13g2_buf_1
 xlc  cdb   cal_done vdd 0 sg13g2_buf_1
 xl4  t4b   trim4    vdd 0 sg13g2_buf_1

@@ -1,16 +1,19 @@
+# ==========================================================================
+# __init__.py   shared readers and entry point of the measurements
+# ==========================================================================
 """pace-tally measurement code.
 
 Each module is a set of pure functions on sampled waveforms plus an entry
 point, ``python3 -m meas.MODULE [mode]``, that reads the files a bench deck
 wrote in $SIGNOFF_DIR (the deck's working folder; the current folder when
 unset) and prints ``name = number`` lines. The file formats are in
-docs/benches.md. A missing, empty or garbled file, or a waveform that cannot
+doc/benches.md. A missing, empty or garbled file, or a waveform that cannot
 give the figure, ends the run with a message on stderr, a non-zero exit
 status and no figure printed.
 
     pulse   gain_mv_fc, peaking_ns, baseline_v        (pulse.dat)
     enc     enc_e                                     (noise_spec.dat, noise_tran.dat)
-    trip    trim: range_mv, step_mv; offset: untrimmed_mv, trimmed_mv
+    trip    trim: range_mv, step_mv, dnl_step; curve; offset: untrimmed_mv, trimmed_mv
     frames  frames: errors; channel: cal_done_cycles, missed_hits, ...
 """
 

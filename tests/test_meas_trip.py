@@ -1,3 +1,6 @@
+# ==========================================================================
+# test_meas_trip.py   trip points, trim steps, curve and offsets
+# ==========================================================================
 """meas.trip: trip points, trim range and step, offsets."""
 
 import numpy as np

@@ -53,6 +53,20 @@ The noise bench gives an estimate: ngspice has no periodic noise analysis, so
 the latch is held in reset (CK low) during `.noise`. KLU breaks `.noise`, so
 the default solver is kept there.
 
+The channel bench runs the whole channel with its controller in d_cosim. The
+sequence is given in the table below.
+
+| time | event |
+|---|---|
+| 1.0 us | 1 fC pulse with EN low; the baseline and the 1 fC peak set the threshold at 2.4 us |
+| 2.6 us | 10 fC pulse with EN low, no hit allowed |
+| 4.0 us | EN rises, quiet calibration (code_quiet) |
+| 5.5 us | EN falls; at 6.0 us it rises again, with a 10 fC pulse that peaks during the MSB comparisons (code_disturbed) |
+| 7.5 us | eight 1 us frames: 2 fC, 2 fC, 0, 0, 2 fC, 0, 2 fC, 0 |
+
+The deck prints idd_ua, the mean supply current over two empty frames with
+the clock running.
+
 A frame holds a hit when the sampled output is above half the supply at any
 point inside it. The pulse, noise and loop benches hold each block with its
 real neighbours: pt_bias feeds it, the CSA drives the shaper, the shaper drives

@@ -128,12 +128,16 @@ Each failure met while designing: symptom, cause, fix.
   drivers scaled per bit (the DNL stays below 0.05 step), trtol kept at 7 in
   the benches with d_cosim (the same trip points, 1.5 times faster), and the
   extracted netlist simulated with its parallel fingers merged.
-- Offset runs voided at slow. Symptom: 2 of the 60 offset runs of the first
-  whole run on the drawn core (slow, two mismatch draws) stopped with
-  "timestep too small, trouble with node iref", so the row gave no figure.
-  Cause: numerical, not the circuit: the same draws ran through once 0.01 fF
-  was put on every node, and failed without it with trtol at 1 or at 7. Fix:
-  `cshunt=1e-17` in the simulator options of every configuration.
+- Runs voided at IREF. Symptom: on the drawn core, 2 of the 60 offset runs
+  (slow, two mismatch draws) and then the trim run at tt stopped with
+  "timestep too small, trouble with node iref", so their rows gave no figure.
+  Cause: numerical. IREF is fed by the bench's ideal current source, and its
+  only DC path is the trim reference rppd (an OSDI model) into the NMOS
+  diode. 0.01 fF on every node let the offset draws through but not the trim
+  run; trtol of 1 or 7 made no difference. Fix: 1 TOhm and 0.01 fF on every
+  node (`rshunt=1e12 cshunt=1e-17` in the simulator options of every
+  configuration), which draws at most 1 pA from a node and passed the failing
+  runs.
 - Mid-scale step error left with identical units. Symptom: the step from
   code 15 to 16 was 0.2 mV (tt) to 0.35 mV (fast, ff with wcs passives) wider
   than the others. Cause: each bit's switches shared one gate line and one
