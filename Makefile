@@ -103,9 +103,10 @@ crossings: rtl
 
 # schematic against extracted, after a whole make test
 compare-extracted: rtl extract
-	signoff sim signoff/pace_tally.toml offset decision noise channel --schematic -j $(JOBS) --out build/compare_schematic
-	$(PYTHON) scripts/compare_extracted.py build/compare_schematic/spec/values.csv \
-	  build/signoff/pace_tally/spec/values.csv doc/extracted_table.md
+	signoff sim signoff/pace_tally.toml offset decision noise channel trim --schematic -j $(JOBS) --out build/compare_schematic
+	signoff sim signoff/crossings.toml trim --schematic -j 2 --out build/compare_crossings
+	$(PYTHON) scripts/compare_extracted.py doc/extracted_table.md \
+	  build/compare_schematic build/signoff/pace_tally build/compare_crossings build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -44,7 +44,7 @@ in ``signoff/pending``.
    * - R6
      - a NAND set-reset latch after a latch that resets low forces DOUT to 1 every reset phase
      - high
-     - NOR set-reset latch; the decision bench checks that DOUT holds through reset
+     - S and R, low in reset, each drive an equal inverter into a NAND set-reset latch that idles high and holds; the decision bench checks that DOUT holds through reset
      - rows decision, hits_typical
    * - R7
      - decision bench can time the wrong edge or the preamplifier's settling
@@ -85,7 +85,7 @@ in ``signoff/pending``.
      - a pulse in progress at CAL_DONE is counted as a hit
      - medium
      - open: HIT armed only by a decision below threshold after CAL_DONE, with a settle_hits row; built with the controller's next revision
-     - signoff/pending (settle_hits)
+     - signoff/pending (hit_rearm)
    * - R15
      - trim range falls to 23.7 mV at ss with low-resistance passives
      - high

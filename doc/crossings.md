@@ -23,15 +23,15 @@ The figures are listed below against the limit of each row.
 
 | row | unit | limit | ss_cold_high | ss_hot | ff_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain at the shaper peak | mV/fC | 15 to 25 | 19.05 | 18.26 | 22.05 | 20.47 | 21.94 | 18.26 |
-| Peaking time | ns | 150 to 300 | 262.6 | 274.8 | 181.6 | 191.7 | 183.5 | 272.6 |
-| CSA feedback loop phase margin | deg | >= 60 | 72.17 | 78.27 | 78.09 | 85.94 | 80 | 76.63 |
-| Shaper feedback loop phase margin | deg | >= 60 | 83.75 | 84.06 | 84.19 | 84.03 | 84.06 | 83.64 |
+| Conversion gain at the shaper peak | mV/fC | 15 to 25 | 19.07 | 18.28 | 22.07 | 20.49 | 21.97 | 18.28 |
+| Peaking time | ns | 150 to 300 | 262.9 | 275 | 181.9 | 192 | 183.7 | 272.9 |
+| CSA feedback loop phase margin | deg | >= 60 | 72.16 | 78.26 | 78.1 | 85.95 | 79.99 | 76.63 |
+| Shaper feedback loop phase margin | deg | >= 60 | 83.75 | 84.06 | 84.2 | 84.04 | 84.06 | 83.64 |
 | VCAL buffer loop phase margin | deg | >= 60 | 70.91 | 69.96 | 70.13 | 68.63 | 70.52 | 69.13 |
-| VGF replica loop phase margin | deg | >= 60 | 90.56 | 91.19 | 90.63 | 91.82 | 90.57 | 91.4 |
-| Latch decision at 1 mV overdrive | ns | <= 3 | 0.6891 | 1.407 | 0.3872 | 0.6183 | 2.158 | 0.3976 |
-| Trim range, smaller of the two ends | mV | >= 25 | 33.39 | 35.73 | 27.43 | 29.72 | 27.86 | 34.46 |
-| Largest deviation of a mid-scale step from the mean step | step | <= 0.2 | 0.04561 | 0.03956 | 0.02641 | 0.03747 | 0.01692 | 0.01988 |
+| VGF replica loop phase margin | deg | >= 60 | 90.57 | 91.19 | 90.63 | 91.82 | 90.58 | 91.41 |
+| Latch decision at 1 mV overdrive | ns | <= 3 | 0.69 | 1.409 | 0.3866 | 0.6204 | 2.162 | 0.3986 |
+| Trim range, smaller of the two ends | mV | >= 25 | 33.39 | 35.73 | 27.43 | 29.72 | 27.86 | 34.4 |
+| Largest deviation of a mid-scale step from the mean step | step | <= 0.2 | 0.04561 | 0.03048 | 0.02641 | 0.03747 | 0.01692 | 0.01915 |
 | Discriminator offset after calibration, worst of 20 seeds | mV | <= 2 | n/a | n/a | n/a | n/a | n/a | 1.328 |
 
 Misses and missing figures: 0.

@@ -219,10 +219,13 @@ Each failure met while designing: symptom, cause, fix.
   one central switch row (the per-bit DAC cell allows it) in place of two
   banks spanning the array, trunks cut to their pins. The outputs now carry 41
   fF (OUTP) and 51 fF (OUTN), 9 fF between them, which is still above the
-  budget. Still open: the circuit needs more settling margin (a faster
-  preamplifier output pole, for example lower load resistance) or a bench with
-  more time for the input step; the layout alone cannot bring the loads under
-  20 fF.
+  budget. Second fix, in the layout again: each DAC source unit sits under
+  its own switch unit, so the bits' C nets are short stubs and the output
+  tracks pass one row only; the merged extracted netlist then gives 29 fF on
+  OUTP and 32 fF on OUTN, 5.5 fF of it between them.
+  The decision at slow is then 2.94 ns on the extracted core against 3 ns
+  (2.20 ns on the schematic): met, with 0.06 ns of margin. A faster
+  preamplifier output pole is the next step if the drawn core moves again.
 - The DAC schematic changed twice while it was drawn. Symptom: LVS mismatches
   of 58, then 104, NMOS and PMOS. Cause: pt_disc_dac.spice went from shared
   bit inverters to a driver pair in every unit, then to one cell per bit
