@@ -12,7 +12,8 @@ this page explains each change above 10 %.
 ## What the extraction adds
 
 Capacitance only: at DC the extracted core is the schematic, device for
-device (LVS match, sizes checked by tests/test_layout_sizes.py). Everything
+device (LVS match; pt_disc has no resistor or capacitor, drawn or in the
+schematic, tests/test_layout_sizes.py). Everything
 that moves is dynamic. The largest wiring loads sit on the preamplifier
 outputs, the latch inputs: 29 fF on OUTP and 32 fF on OUTN, 5.5 fF of it
 between them (summed from build/extracted/pt_disc_merged.spice); the inputs

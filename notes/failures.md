@@ -137,7 +137,8 @@ Each failure met while designing: symptom, cause, fix.
   run; trtol of 1 or 7 made no difference. Fix: 1 TOhm and 0.01 fF on every
   node (`rshunt=1e12 cshunt=1e-17` in the simulator options of every
   configuration), which draws at most 1 pA from a node and passed the failing
-  runs.
+  runs. Pulse and noise at slow and fast, run with and without them, differ
+  by 0.2 % or less in gain, peaking time and ENC and by 0.13 mV in baseline.
 - Mid-scale step error left with identical units. Symptom: the step from
   code 15 to 16 was 0.2 mV (tt) to 0.35 mV (fast, ff with wcs passives) wider
   than the others. Cause: each bit's switches shared one gate line and one
