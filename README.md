@@ -35,9 +35,9 @@ after each decision that found the pulse above VTH. The discriminator core
 Figures from one CI run (`make test` on a clean clone, 16 min wall on 8
 cores): each is the worst over its corners (and over the 20 mismatch seeds for
 the offset rows) as written to `build/signoff/<configuration>/spec/values.csv`.
-In the configuration `pace_tally` every bench that holds pt_disc simulates its
-extracted netlist (Magic, capacitance only) while pt_bias, pt_csa and
-pt_shaper stay schematic; signoff calls such a mixed run "on the schematic", and
+Every bench of the configurations `pace_tally` and `crossings` holds pt_disc
+(at least as the shaper's load) and simulates its extracted netlist (Magic,
+capacitance only), while pt_bias, pt_csa and pt_shaper stay schematic; signoff calls such a mixed run "on the schematic", and
 the column *netlist* below says which blocks were extracted. No figure here
 comes from a model yet (the channel model is in `signoff/pending`).
 
@@ -46,10 +46,10 @@ comes from a model yet (the channel model is in `signoff/pending`).
 | conversion gain, mV/fC | 15 to 25 | 20.04 | 18.99 | 20.76 | schematic (pt_disc extracted) | pace_tally: pulse |
 | peaking time, ns | 150 to 300 | 225.0 | 264.5 | 190.5 | schematic (pt_disc extracted) | pace_tally: pulse |
 | ENC, e- rms (.noise estimate, discriminator as load) | <= 250 (stretch 150) | 141.0 | 119.4 | 172.0 (stretch missed) | schematic (pt_disc extracted) | pace_tally: noise |
-| CSA loop phase margin, deg | >= 60 | 77.9 | 73.9 | 84.3 | schematic | pace_tally: csa_loop |
-| shaper loop phase margin, deg | >= 60 | 83.9 | 84.1 | 83.8 | schematic | pace_tally: shaper_loop |
+| CSA loop phase margin, deg | >= 60 | 77.9 | 73.9 | 84.3 | schematic (pt_disc extracted) | pace_tally: csa_loop |
+| shaper loop phase margin, deg | >= 60 | 83.9 | 84.1 | 83.8 | schematic (pt_disc extracted) | pace_tally: shaper_loop |
 | VCAL buffer loop phase margin, deg (own row) | >= 60 | 69.2 | 71.2 | 67.7 | schematic (pt_disc extracted) | pace_tally: vcal_loop |
-| VGF replica loop phase margin, deg (own row) | >= 60 | 90.9 | 100.7 | 91.8 | schematic | pace_tally: vgf_loop |
+| VGF replica loop phase margin, deg (own row) | >= 60 | 90.9 | 100.7 | 91.8 | schematic (pt_disc extracted) | pace_tally: vgf_loop |
 | trim range, smaller end, mV | >= 25 | 32.2 | 34.9 | 30.5 | schematic (pt_disc extracted) | pace_tally: trim |
 | largest step error, codes 14 to 18, steps (own row) | <= 0.2 | 0.020 | 0.129 | 0.021 | schematic (pt_disc extracted) | pace_tally: trim |
 | offset after calibration, worst of 20 seeds, mV | <= 2 | 1.02 | 1.33 | 1.02 | schematic (pt_disc extracted) | pace_tally: offset |
@@ -60,10 +60,10 @@ comes from a model yet (the channel model is in `signoff/pending`).
 | CAL_DONE after EN, cycles | <= 128 | 39.4 | 39.4 | 39.4 | schematic (pt_disc extracted) | pace_tally: channel |
 | missed hits / false hits / hits before CAL_DONE | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | schematic (pt_disc extracted) | pace_tally: channel |
 | supply current, uA | <= 500 at tt | 432.6 | - | - | schematic (pt_disc extracted) | pace_tally: channel |
-| VREF settled to 1 mV after power-up, us (own row) | <= 1500 | 816 | 1065 | 601 | schematic | pace_tally: powerup |
-| baseline settled to 1 mV after power-up, us (own row) | <= 1500 | 830 | 1079 | 613 | schematic | pace_tally: powerup |
-| trim range at ss with bcs passives, mV (crossing) | >= 25 | - | 28.5 | - | schematic | crossings: trim at ss_bcs |
-| step error at ss with bcs / ff with wcs passives, steps | <= 0.2 | - | 0.170 | 0.017 | schematic | crossings: trim at ss_bcs, ff_wcs |
+| VREF settled to 1 mV after power-up, us (own row) | <= 1500 | 816 | 1065 | 601 | schematic (pt_disc extracted) | pace_tally: powerup |
+| baseline settled to 1 mV after power-up, us (own row) | <= 1500 | 830 | 1079 | 613 | schematic (pt_disc extracted) | pace_tally: powerup |
+| trim range at ss with bcs passives, mV (crossing) | >= 25 | - | 28.5 | - | schematic (pt_disc extracted) | crossings: trim at ss_bcs |
+| step error at ss with bcs / ff with wcs passives, steps | <= 0.2 | - | 0.170 | 0.017 | schematic (pt_disc extracted) | crossings: trim at ss_bcs, ff_wcs |
 | DRC errors (kit deck) / LVS | 0 / match | 0 / match | | | layout | pt_disc: drc, lvs |
 | LU.b and wide-metal spacing violations (own rules) | 0 | 0 / 0 | | | layout | `make rules` (layout/rules.py; signoff cannot judge them, see pending) |
 | pt_disc area, um2 | - | 9100 | | | layout | pt_disc: figures |
