@@ -96,6 +96,12 @@ trim-curve: rtl
 	signoff sim signoff/pace_tally.toml trim_curve --corner tt,slow,fast --schematic -j 3 --out build/trim_curve
 	$(PYTHON) scripts/trim_curve.py build/trim_curve/spec/trim_curve doc/trim_curve.md doc/plots/trim_curve.png
 
+# channel model against the transistors, 0.25 to 10 fC
+.PHONY: model-linearity
+model-linearity: extract
+	signoff sim signoff/pace_tally.toml linearity --corner tt,slow,fast -j 3 --out build/model_linearity
+	$(PYTHON) scripts/linearity.py build/model_linearity/spec/linearity doc/model_linearity.md doc/plots/model_linearity.png
+
 crossings: rtl
 	signoff sim scripts/crossings.toml pulse csa_loop shaper_loop vcal_loop vgf_loop decision trim offset \
 	  -j $(JOBS) --out build/crossings
@@ -108,5 +114,37 @@ compare-extracted: rtl extract
 	$(PYTHON) scripts/compare_extracted.py doc/extracted_table.md \
 	  build/compare_schematic build/signoff/pace_tally build/compare_crossings build/signoff/crossings
 
+# datasheet runs, tables and plots, after a whole make test
+# NOISE_SPEC may name another run of the noise bench at tt and fast.
+.PHONY: datasheet
+SIGNOFF_SPEC ?= build/signoff/pace_tally/spec
+NOISE_SPEC   ?= $(SIGNOFF_SPEC)
+
+datasheet: extract
+	signoff sim signoff/pace_tally.toml threshold --corner tt,slow,fast -j 2 --out build/threshold
+	signoff sim signoff/pace_tally.toml decision_curve --corner slow,tt -j 2 --out build/decision_curve
+	$(PYTHON) scripts/threshold_range.py build/threshold/spec/threshold $(SIGNOFF_SPEC) doc/datasheet.md
+	$(PYTHON) scripts/noise_parts.py $(NOISE_SPEC) doc/datasheet.md
+	$(PYTHON) scripts/area_estimate.py build/signoff doc/datasheet.md
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_SPEC) build/decision_curve/spec/decision_curve doc/plots
+	$(MAKE) results
+
+# results tables of README.md and doc/datasheet.md from the last whole run
+.PHONY: results
+results:
+	$(PYTHON) scripts/results_table.py range doc/datasheet.md
+	$(PYTHON) scripts/results_table.py corners README.md
+
 clean:
 	rm -rf build
+
+# model records outside CI, after a whole make test: the sigma of the drawn
+# offsets comes from its offset bench, the parameters from the model bench
+MODEL_PARAMS := $(foreach c,tt slow fast,$(c)=build/model_records/spec/model/$(c)/model_params.txt)
+
+.PHONY: model-records
+model-records: extract
+	signoff sim signoff/pace_tally.toml model --corner tt,slow,fast -j 3 --out build/model_records
+	$(PYTHON) scripts/model_offset.py build/signoff/pace_tally/spec/values.csv \
+	  doc/model_offset.md doc/plots/model_offset.png $(MODEL_PARAMS)
+	$(PYTHON) scripts/model_calibration.py doc/model_calibration.md doc/plots/model_calibration.png $(MODEL_PARAMS)

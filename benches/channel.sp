@@ -7,7 +7,7 @@ channel: pt_channel with pt_ctrl in d_cosim, two calibrations and eight frames
 .param vdd=1.2
 .param tw=5n                  $ detector current pulse width, 1 ns edges
 .param i1={1f/(tw-1n)}        $ current of a 1 fC pulse
-.param tf0=7.5u               $ first frame
+.param tf0=8.5u               $ first frame, after the tail of the 10 fC pulse at 6.6 us
 .param tpos=0.1u              $ pulse position inside a frame
 
 vdd vdd 0 {vdd}
@@ -16,9 +16,11 @@ ciref iref 0 0.5p
 cdet det 0 1p
 vdm dsrc det dc 0
 * detector: 1 fC and 10 fC with EN low, 10 fC on the second MSB decision
+* and 10 fC about 400 ns before the second CAL_DONE (still on the shaper then)
 iqa 0 dsrc pwl(0 0 1u 0 {1u+1n} {i1} {1u+tw-1n} {i1} {1u+tw} 0
 + 2.6u 0 {2.6u+1n} {10*i1} {2.6u+tw-1n} {10*i1} {2.6u+tw} 0
-+ 6.1u 0 {6.1u+1n} {10*i1} {6.1u+tw-1n} {10*i1} {6.1u+tw} 0)
++ 6.1u 0 {6.1u+1n} {10*i1} {6.1u+tw-1n} {10*i1} {6.1u+tw} 0
++ 6.6u 0 {6.6u+1n} {10*i1} {6.6u+tw-1n} {10*i1} {6.6u+tw} 0)
 * frames: 2 fC in frames 0, 1, 4 and 6
 iqf 0 dsrc pwl(0 0
 + {tf0+0u+tpos} 0 {tf0+0u+tpos+1n} {2*i1} {tf0+0u+tpos+tw-1n} {2*i1} {tf0+0u+tpos+tw} 0
@@ -52,7 +54,7 @@ set num_threads=1
 set xtrtol=7
 save v(xch.xafe.shp) v(hit) v(cal_done) v(en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vth) v(vdd) i(vdd)
 stop when time > 2.4u
-tran 1n 15.5u
+tran 1n 16.5u
 meas tran baseline avg v(xch.xafe.shp) from=0.7u to=0.95u
 meas tran peak1 max v(xch.xafe.shp) from=1u to=2.3u
 let vthv = peak1
@@ -61,7 +63,7 @@ delete all
 resume
 let q1_mv = (peak1-baseline)*1000
 print q1_mv
-meas tran idd_avg avg i(vdd) from=9.5u to=11.5u
+meas tran idd_avg avg i(vdd) from=10.5u to=12.5u
 let idd_ua = -idd_avg*1e6
 print idd_ua
 let vddv = v(vdd)[length(v(vdd))-1]
@@ -76,7 +78,7 @@ let expect[1] = 1
 let expect[4] = 1
 let expect[6] = 1
 while k < 8
-  let ts = 7.5e-6 + k*1e-6
+  let ts = 8.5e-6 + k*1e-6
   let te = ts + 1e-6
   let ex = expect[k]
   echo frame $&ts $&te $&ex >> channel.sched

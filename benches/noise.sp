@@ -37,9 +37,14 @@ set num_threads=1
 * output noise spectrum
 * Run .noise before any save, because a save list leaves it without its noise
 * vectors. Keep the default solver, because KLU breaks .noise.
-noise v(shp) idet dec 20 1k 1g
+noise v(shp) idet dec 20 1k 1g 1
 setplot noise1
 wrdata noise_spec.dat onoise_spectrum
+
+* integrated output noise of every device, for the datasheet
+setplot noise2
+set width=400
+print all > noise_parts.txt
 
 * pulse response for the gain
 save v(shp) i(vam)

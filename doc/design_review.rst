@@ -35,7 +35,7 @@ in ``signoff/pending``.
      - comp sampled on the clock edge that starts the next decision (hold race at fast)
      - high
      - pt_ctrl captures comp on the CLK fall and acts on the rise
-     - tests/test_pt_ctrl.py; channel bench; flow_hold row (open, next piece of work)
+     - logic bench; channel bench; flow_hold row (slow and fast, 5 % derate)
    * - R5
      - diode-loaded preamplifier reaches no gain of 4 to 6 with 0.45 V inputs
      - medium
@@ -84,8 +84,8 @@ in ``signoff/pending``.
    * - R14
      - a pulse in progress at CAL_DONE is counted as a hit
      - medium
-     - open: HIT armed only by a decision below threshold after CAL_DONE, with a settle_hits row; built with the controller's next revision
-     - signoff/pending (hit_rearm)
+     - HIT is armed only by the first decision below threshold after CAL_DONE; the channel bench adds a 10 fC pulse about 400 ns before the second CAL_DONE, and its frames start at 8.5 us, after that pulse's tail
+     - own row settle_hits (channel bench); logic bench (tb/tb_logic.sv)
    * - R15
      - trim range falls to 23.7 mV at ss with low-resistance passives
      - high
@@ -95,12 +95,12 @@ in ``signoff/pending``.
      - a circuit fault planted in pt_disc's schematic is never simulated once pt_disc is extracted
      - medium
      - circuit faults go in blocks that stay schematic; the trim reference resistor sits in pt_bias; a test holds the resistor and capacitor sizes the layout script draws equal to the schematic's
-     - fault fault_circuit_bench; tests/test_layout_sizes.py
+     - fault vcal_mirror_ratio (pt_bias); fault shaper_r2_length (pt_shaper, caught by a model row); tests/test_layout_sizes.py
    * - R17
      - the model's agreement row cannot see a slip that scales both model and transistors
      - medium
-     - open: the model prints its own gain, peaking, step, range and ENC, held by own rows; its DAC takes the measured trip point of every code
-     - signoff/pending (channel_model, fault_circuit_model)
+     - the model bench prints the model's own gain, peaking time, trim step, range, step error and ENC, held by own rows to the specification's limits; the model's DAC takes the measured trip point of every code from the transistor trim curve
+     - own rows model_gain, model_peaking, model_trim_range, model_trim_dnl, model_enc; fault shaper_r2_length (caught by model_gain)
    * - S1
      - first enable after power-up calibrates while the filtered VREF still settles
      - medium

@@ -15,6 +15,11 @@ status and no figure printed.
     enc     enc_e                                     (noise_spec.dat, noise_tran.dat)
     trip    trim: range_mv, step_mv, dnl_step; curve; offset: untrimmed_mv, trimmed_mv
     frames  frames: errors; channel: cal_done_cycles, missed_hits, ...
+    threshold  drift of the trip point with the threshold  (trip_vthNNN.dat)
+
+Modules used by scripts rather than by a deck's post: model (fit and
+figures of the channel model), records (model records), noise_parts (noise
+contributions), datasheet (readers and the generated-table writer).
 """
 
 import math

@@ -19,6 +19,8 @@ channel mode  channel.dat (t, v pairs of hit, cal_done, en, trim4 .. trim0),
               missed_hits, false_hits   frames on HIT
               early_hits       HIT rises before the last enable's CAL_DONE
                                rise, plus one if HIT starts high
+              settle_hits      HIT rises from the last CAL_DONE rise to the
+                               start of the first frame
               code_quiet, code_disturbed   TRIM read half a period after the
                                first and the last CAL_DONE rise
 
@@ -128,6 +130,7 @@ def channel_figures(t, hit, cal_done, trims, sched):
     first_frame = min(t0 for t0, _, _ in sched["frames"])
     if first_frame < done[-1]:
         raise MeasError(f"the first frame starts at {first_frame:g} s, before the last CAL_DONE rise at {done[-1]:g} s")
+    settle = int(np.count_nonzero((hit_rises >= done[-1]) & (hit_rises < first_frame)))
     quiet = trim_code(t, trims, done[0] + 0.5 * period, vdd)
     disturbed = trim_code(t, trims, done[-1] + 0.5 * period, vdd)
     return [
@@ -135,6 +138,7 @@ def channel_figures(t, hit, cal_done, trims, sched):
         ("missed_hits", missed),
         ("false_hits", false),
         ("early_hits", early),
+        ("settle_hits", settle),
         ("code_quiet", quiet),
         ("code_disturbed", disturbed),
     ]

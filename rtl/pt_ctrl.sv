@@ -25,6 +25,7 @@ module pt_ctrl (
     logic [2:0] cnt;            // SETTLE: 0..7; SEARCH: cycle in the bit 0..4; RELEASE: 0..3
     logic [2:0] bit_i;          // bit under trial, 4..0
     logic [1:0] ones;           // counted decisions that were 1
+    logic       armed;          // a decision below threshold seen since CAL_DONE
 
     // Two-flop synchroniser with asynchronous reset.
     always_ff @(posedge clk or negedge en) begin
@@ -57,10 +58,13 @@ module pt_ctrl (
             cal       <= 1'b0;
             cal_done  <= 1'b0;
             hit       <= 1'b0;
+            armed     <= 1'b0;
         end else begin
-            // HIT takes the decision only after CAL_DONE was already 1 on the
-            // previous edge, so HIT is never 1 while CAL_DONE is 0.
-            hit <= cal_done & comp_q;
+            // HIT is armed by the first decision below threshold after
+            // CAL_DONE, so a pulse already on the shaper when calibration
+            // ends is never counted, and HIT is never 1 while CAL_DONE is 0.
+            if (cal_done && !comp_q) armed <= 1'b1;
+            hit <= armed & comp_q;
 
             case (state)
                 IDLE: begin

@@ -32,7 +32,7 @@ def main(folder, out):
     axes[0].plot(shp[:, 0] * 1e6, shp[:, 1], lw=0.8, color="tab:blue", label="shaper output")
     axes[0].set_ylabel("V")
     axes[0].legend(loc="upper right", fontsize=8)
-    axes[0].set_title("pace-tally channel at typical (schematic, controller in d_cosim)", fontsize=10)
+    axes[0].set_title("pace-tally channel at typical (pt_disc extracted, controller in d_cosim)", fontsize=10)
     for k, (trace, name) in enumerate(((en, "EN"), (cal_done, "CAL_DONE"), (hit, "HIT"))):
         axes[1].plot(t, trace / vdd * 0.8 + 1.1 * (2 - k), lw=0.8, label=name)
         axes[1].text(t[-1] * 1.005, 1.1 * (2 - k) + 0.3, name, fontsize=8, va="center")

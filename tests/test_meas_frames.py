@@ -91,17 +91,18 @@ EN_RISE = (100e-9, 2100e-9)
 FRAME0 = 4e-6
 
 
-def channel_case(cycles=(40, 45), codes=(12, 13), hit_starts_high=False):
+def channel_case(cycles=(40, 45), codes=(12, 13), hit_starts_high=False, settle=(3.5e-6,)):
     """Two enables; CAL_DONE `cycles` after each; an early hit at 1.5 us
-    (after the first CAL_DONE, before the last); frames from 4 us with a hit
-    in frames 0, 1, 3 (false) and 4; frame 6 misses its hit."""
+    (after the first CAL_DONE, before the last); settle hits between the last
+    CAL_DONE and the first frame; frames from 4 us with a hit in frames 0, 1,
+    3 (false) and 4; frame 6 misses its hit."""
     t = np.arange(0, FRAME0 + 8e-6 + 1e-12, 1e-9)
     done = [te + n * PERIOD for te, n in zip(EN_RISE, cycles)]
     en = pwl(t, [(0, 0), (EN_RISE[0], 0), (EN_RISE[0] + EDGE, VDD), (2e-6, VDD),
                  (2e-6 + EDGE, 0), (EN_RISE[1], 0), (EN_RISE[1] + EDGE, VDD), (1, VDD)])
     cal_done = pwl(t, [(0, 0), (done[0], 0), (done[0] + EDGE, VDD), (2e-6, VDD),
                        (2e-6 + EDGE, 0), (done[1], 0), (done[1] + EDGE, VDD), (1, VDD)])
-    hits = [1.5e-6] + [FRAME0 + k * 1e-6 + 0.3e-6 for k in (0, 1, 3, 4)]
+    hits = [1.5e-6] + list(settle) + [FRAME0 + k * 1e-6 + 0.3e-6 for k in (0, 1, 3, 4)]
     pts = pulse_points(hits)
     if hit_starts_high:
         pts = [(0, VDD), (50e-9, VDD), (50e-9 + EDGE, 0)] + pts
@@ -133,8 +134,21 @@ def test_channel_worse_enable(cycles):
     t, hit, cal_done, en, trims, sched = channel_case(cycles=cycles)
     f = dict(channel_figures(t, hit, cal_done, trims, sched))
     assert f["cal_done_cycles"] == pytest.approx(45.0, abs=0.05)
-    assert (f["missed_hits"], f["false_hits"], f["early_hits"]) == (1, 1, 1)
+    assert (f["missed_hits"], f["false_hits"], f["early_hits"], f["settle_hits"]) == (1, 1, 1, 1)
     assert (f["code_quiet"], f["code_disturbed"]) == (12, 13)
+
+
+def test_channel_settle_hits_between_cal_done_and_frames():
+    # Last CAL_DONE at 3.225 us: a rise 50 ns before it is early, two after it
+    # and before the first frame (4 us) are settle hits.
+    t, hit, cal_done, en, trims, sched = channel_case(settle=(3.175e-6, 3.3e-6, 3.6e-6))
+    f = dict(channel_figures(t, hit, cal_done, trims, sched))
+    assert (f["early_hits"], f["settle_hits"]) == (2, 2)
+
+
+def test_channel_no_settle_hit():
+    t, hit, cal_done, en, trims, sched = channel_case(settle=())
+    assert dict(channel_figures(t, hit, cal_done, trims, sched))["settle_hits"] == 0
 
 
 def test_channel_frames_before_cal_done_fail():
@@ -161,7 +175,8 @@ def test_channel_cli(tmp_path, run_meas):
     assert rc == 0, err
     f = figures(out)
     assert f == {"cal_done_cycles": pytest.approx(45.0, abs=0.05), "missed_hits": 1,
-                 "false_hits": 1, "early_hits": 1, "code_quiet": 12, "code_disturbed": 13}
+                 "false_hits": 1, "early_hits": 1, "settle_hits": 1, "code_quiet": 12,
+                 "code_disturbed": 13}
 
 
 def test_channel_no_cal_done_fails(tmp_path, run_meas):

@@ -1,5 +1,9 @@
-"""The controller's self-checking Icarus bench (tests/cases/tb_pt_ctrl.sv),
-and the d_cosim wrapper elaborating. A missing Icarus fails the test."""
+# ==========================================================================
+# test_pt_ctrl.py   controller bench, reset test and cosim wrapper
+# ==========================================================================
+"""tb/run_logic.sh (tb/tb_logic.sv around the channel model, tb/tb_reset.sv)
+must print both figures at 0, and the d_cosim wrapper must elaborate. A
+missing Icarus fails the tests."""
 
 import os
 import shutil
@@ -21,15 +25,12 @@ def icarus(tmp_path, top, sources):
     return vvp, out
 
 
-def test_controller_bench(tmp_path):
-    vvp, image = icarus(tmp_path, "tb_pt_ctrl", RTL + [os.path.join(ROOT, "tests", "cases", "tb_pt_ctrl.sv")])
-    p = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=300)
-    log = p.stdout + p.stderr
-    assert p.returncode == 0, log
-    assert "FAIL" not in log, log
-    lines = log.splitlines()
-    assert any(line.startswith("tb_pt_ctrl:") and line.endswith(" 0 failures") for line in lines), log
-    assert "PASS" in lines, log
+def test_logic_bench_and_reset(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    p = subprocess.run(["sh", os.path.join(ROOT, "tb", "run_logic.sh")], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=900)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert p.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0"], p.stdout + p.stderr
 
 
 def test_cosim_wrapper_elaborates(tmp_path):

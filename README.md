@@ -32,47 +32,29 @@ after each decision that found the pulse above VTH. The discriminator core
 
 ## Results
 
-Figures from one CI run (`make test` on a clean clone, 16 min wall on 8
-cores): each is the worst over its corners (and over the 20 mismatch seeds for
-the offset rows) as written to `build/signoff/<configuration>/spec/values.csv`.
-Every bench of the configurations `pace_tally` and `crossings` holds pt_disc
-(at least as the shaper's load) and simulates its extracted netlist (Magic,
-capacitance only), while pt_bias, pt_csa and pt_shaper stay schematic; signoff calls such a mixed run "on the schematic", and
-the column *netlist* below says which blocks were extracted. No figure here
-comes from a model yet (the channel model is in `signoff/pending`).
+The table below holds every row of the sign-off configurations with the worst
+value at each corner (and over the 20 mismatch seeds of the offset rows) from
+the last whole run, as written to `build/signoff/<configuration>/spec/values.csv`
+and turned into this table by `scripts/results_table.py`. The source column
+says where a figure comes from. Every transistor bench holds pt_disc (at least
+as the shaper's load) and simulates its extracted netlist (Magic, capacitance
+only), while pt_bias, pt_csa and pt_shaper stay schematic; signoff calls such a
+run "on the schematic". Model figures come from the real-number channel model
+(`model/`) with parameters fitted to transistor runs at the same corner. The
+controller's rows come from Icarus (RTL) and from the routed layout.
 
-| figure | limit | tt | slow | fast | netlist | run (configuration: bench) |
-|---|---|---|---|---|---|---|
-| conversion gain, mV/fC | 15 to 25 | 20.04 | 18.99 | 20.76 | schematic (pt_disc extracted) | pace_tally: pulse |
-| peaking time, ns | 150 to 300 | 225.0 | 264.5 | 190.5 | schematic (pt_disc extracted) | pace_tally: pulse |
-| ENC, e- rms (.noise estimate, discriminator as load) | <= 250 (stretch 150) | 141.0 | 119.4 | 172.0 (stretch missed) | schematic (pt_disc extracted) | pace_tally: noise |
-| CSA loop phase margin, deg | >= 60 | 77.9 | 73.9 | 84.3 | schematic (pt_disc extracted) | pace_tally: csa_loop |
-| shaper loop phase margin, deg | >= 60 | 83.9 | 84.1 | 83.8 | schematic (pt_disc extracted) | pace_tally: shaper_loop |
-| VCAL buffer loop phase margin, deg (own row) | >= 60 | 69.2 | 71.2 | 67.7 | schematic (pt_disc extracted) | pace_tally: vcal_loop |
-| VGF replica loop phase margin, deg (own row) | >= 60 | 90.9 | 100.7 | 91.8 | schematic (pt_disc extracted) | pace_tally: vgf_loop |
-| trim range, smaller end, mV | >= 25 | 32.2 | 34.9 | 30.5 | schematic (pt_disc extracted) | pace_tally: trim |
-| largest step error, codes 14 to 18, steps (own row) | <= 0.2 | 0.020 | 0.129 | 0.021 | schematic (pt_disc extracted) | pace_tally: trim |
-| offset after calibration, worst of 20 seeds, mV | <= 2 | 1.02 | 1.33 | 1.02 | schematic (pt_disc extracted) | pace_tally: offset |
-| offset before calibration, worst of 20 seeds, mV | <= 25 (stretch) | 5.55 | 4.14 | 9.92 | schematic (pt_disc extracted) | pace_tally: offset |
-| latch decision at 1 mV overdrive, ns | <= 3 at slow (stretch 1.5, missed) | - | 2.95 | - | schematic (pt_disc extracted) | pace_tally: decision |
-| latch decision at 1 mV overdrive, ns | <= 3 at slow | - | 2.94 | - | extracted | pt_disc: decision |
-| frames wrong, fixed trim code | 0 at tt | 0 | - | - | schematic (pt_disc extracted) | pace_tally: frames |
-| CAL_DONE after EN, cycles | <= 128 | 39.4 | 39.4 | 39.4 | schematic (pt_disc extracted) | pace_tally: channel |
-| missed hits / false hits / hits before CAL_DONE | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | schematic (pt_disc extracted) | pace_tally: channel |
-| supply current, uA | <= 500 at tt | 432.6 | - | - | schematic (pt_disc extracted) | pace_tally: channel |
-| VREF settled to 1 mV after power-up, us (own row) | <= 1500 | 816 | 1065 | 601 | schematic (pt_disc extracted) | pace_tally: powerup |
-| baseline settled to 1 mV after power-up, us (own row) | <= 1500 | 830 | 1079 | 613 | schematic (pt_disc extracted) | pace_tally: powerup |
-| trim range at ss with bcs passives, mV (crossing) | >= 25 | - | 28.5 | - | schematic (pt_disc extracted) | crossings: trim at ss_bcs |
-| step error at ss with bcs / ff with wcs passives, steps | <= 0.2 | - | 0.170 | 0.017 | schematic (pt_disc extracted) | crossings: trim at ss_bcs, ff_wcs |
-| DRC errors (kit deck) / LVS | 0 / match | 0 / match | | | layout | pt_disc: drc, lvs |
-| LU.b and wide-metal spacing violations (own rules) | 0 | 0 / 0 | | | layout | `make rules` (layout/rules.py; signoff cannot judge them, see pending) |
-| pt_disc area, um2 | - | 9100 | | | layout | pt_disc: figures |
-| model agreement, controller bench, reset, flow | locked | pending | | | - | not built yet (`signoff/pending`) |
+<!-- results_table.py corners: begin -->
+<!-- results_table.py corners: end -->
 
 The crossings at ss with bcs passives and ff with wcs passives stand in the
-slow and fast columns of their two rows. The other crossings (slow and cold,
-fast and hot at 1.08 V) are recorded by `make crossings` in doc/crossings.md.
-doc/extracted.md compares the extracted figures with the all-schematic ones.
+slow and fast columns of their rows. The other crossings are recorded by
+`make crossings` in doc/crossings.md, and doc/extracted.md compares the
+extracted figures with the all-schematic ones. The rows lu_b and
+wide_metal_space are counted by `make rules` (layout/rules.py, 0 and 0), which
+`make test` runs, because signoff refuses their command bench (see
+signoff/pending). doc/datasheet.md gives the characteristics as a datasheet,
+with the noise contributions, the threshold range, the main curves and the
+area.
 
 ## Set-up
 
@@ -85,22 +67,26 @@ make test       # Python tests, then `signoff run` on each configuration in sign
 
 `.ci/run` installs what the project uses (Python packages from
 `requirements.txt`, make if missing) and calls `make test`. On the machine they
-need ngspice 45 (with d_cosim), Icarus Verilog, KLayout, Magic and Netgen, the
-IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the sign-off command this
-project is judged by. `signoff run` ends with its verdict on the last line; only
-**SIGNOFF PASS** is signed off. While rows stand in `signoff/pending` the
-verdict is SIGNOFF OPEN. Today `signoff/crossings.toml` ends SIGNOFF PASS,
-and `signoff/pace_tally.toml` and `signoff/pt_disc.toml` end SIGNOFF OPEN:
-the channel model, the controller's bench, reset test and flow are not built
-yet, and signoff cannot judge the own layout rules (their counts are checked
-by `make rules` instead).
+need ngspice 45 (with d_cosim), Icarus Verilog, KLayout, Magic and Netgen,
+OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2),
+the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the sign-off command
+this project is judged by. `signoff run` ends with its verdict on the last
+line, and only **SIGNOFF PASS** is signed off. Today
+`signoff/pace_tally.toml` and `signoff/crossings.toml` end SIGNOFF PASS, and
+`signoff/pt_disc.toml` ends SIGNOFF OPEN: its two own layout-rule rows stand in
+`signoff/pending` because signoff refuses their command bench, and `make
+rules` holds their counts at 0 instead.
 
 Records too long for CI are make targets whose results are committed in doc/:
-`make trim-curve` (trip point at every trim code, doc/trim_curve.md),
-`make crossings` (each block's shortest bench at the crossings of the specified
-ranges, doc/crossings.md) and, after `make test`, `make compare-extracted`
-(schematic against extracted pt_disc, doc/extracted_table.md, explained in
-doc/extracted.md).
+
+| target | record |
+|---|---|
+| `make trim-curve` | trip point at every trim code (doc/trim_curve.md) |
+| `make crossings` | each block's shortest bench at the crossings of the specified ranges (doc/crossings.md) |
+| `make compare-extracted` | schematic against extracted pt_disc, after `make test` (doc/extracted_table.md, explained in doc/extracted.md) |
+| `make model-linearity` | peak from 0.25 to 10 fC, transistors against the model (doc/model_linearity.md) |
+| `make model-records` | trimmed offset over 1,000 draws and calibration with a pulse at every cycle, on the model (doc/model_offset.md, doc/model_calibration.md) |
+| `make datasheet` | threshold range, decision time against overdrive, noise contributions, area and plots, after `make test` (doc/datasheet.md) |
 
 ## Pins and use
 
@@ -112,15 +98,15 @@ doc/extracted.md).
 | VTH | in | threshold at the shaper output (baseline ~0.45 V plus the wanted charge times ~20 mV/fC) |
 | CLK | in | 40 MHz frame clock; the latch decides on the rise, the controller takes DOUT on the fall |
 | EN | in | high: calibrate, then count. **EN may rise only 1.5 ms or more after VDD and IREF are valid** (the filtered VREF and the baseline settle within 1.07 ms at slow, benches/powerup.sp) |
-| HIT | out | 1 in the cycle after each decision that found the shaper output above VTH; held low until CAL_DONE |
+| HIT | out | 1 in the cycle after each decision that found the shaper output above VTH; armed by the first decision below VTH after CAL_DONE |
 | CAL_DONE | out | 1 once the trim code is found, about 40 clock cycles after EN |
 | TRIM4..0 | out | the trim code found (16 is mid-scale, about 2.1 mV at the shaper output a step) |
 
 Each rise of EN recalibrates. Keep the detector quiet during the 40 cycles of a
 calibration if the best trim is wanted; a 10 fC pulse during the MSB decision
 moves the code by at most one step (channel bench). A pulse still in progress
-when CAL_DONE rises can give one HIT; the re-arm that prevents it comes with the
-controller's next revision (signoff/pending, hit_rearm).
+when CAL_DONE rises gives no HIT, because HIT is armed only by the first
+decision below VTH after CAL_DONE (channel bench, settle_hits).
 
 ## Layout of the repository
 
@@ -129,10 +115,13 @@ controller's next revision (signoff/pending, hit_rearm).
 | `cells/` | hand-written SPICE, one block a file: pt_bias, pt_csa, pt_shaper, pt_disc (+ _preamp, _latch, _dac), pt_afe, pt_channel |
 | `layout/` | pt_disc.py (the drawn core), plot_layout.py, rules.py (LU.b and wide-metal space), merge_fingers.py (parallel fingers of the extracted netlist) |
 | `rtl/` | pt_ctrl.sv (controller), its d_cosim wrapper and the SPICE subcircuit around it |
+| `model/` | real-number SystemVerilog model of the channel (front end, discriminator, top around pt_ctrl) and its bench script |
+| `tb/` | SystemVerilog testbenches: the controller's self-checking bench, its reset test and the model's benches |
+| `flow/` | the controller's OpenROAD flow: design configuration, constraints and the script that runs and times it |
 | `benches/` | plain ngspice decks, one a testbench (doc/benches.md says what each writes) |
 | `meas/` | measurement code: peak and peaking time, ENC, trip point, trim steps and offset, frames and hits |
 | `signoff/` | the sign-off configurations (pace_tally, pt_disc, crossings), the locked limits and the pending list |
 | `scripts/` | plots and records (channel plot, trim curve, crossings table, extracted comparison) |
-| `tests/` | Python tests, tests/cases/ with the controller's testbench, tests/faults/ with the planted faults |
+| `tests/` | Python tests, tests/cases/ with inputs the project writes, tests/faults/ with the planted faults |
 | `doc/` | blocks.md (block descriptions), benches.md, design_review.rst (review record), records and plots |
 | `notes/` | failures.md: each design failure met (symptom, cause, fix) |

@@ -14,11 +14,13 @@ The table lists the files of each such testbench.
 | pulse | `pulse.dat` | `wrdata pulse.dat v(shp) idet`: t, v(shp), t, idet (A, positive into DET) | gain_mv_fc, peaking_ns, baseline_v |
 | noise | `noise_tran.dat` | as pulse.dat, a 1 fC pulse | |
 | noise | `noise_spec.dat` | `wrdata noise_spec.dat onoise_spectrum`: f, output noise (V/rtHz) at the shaper output | enc_e (1 kHz to 1 GHz) |
+| noise | `noise_parts.txt` | `print all` of the integrated noise plot: `onoise_total` and `onoise_total_<device>[_<source>] = V`, read by scripts/noise_parts.py for the datasheet | |
 | trim | `trip_codeNN.dat` for codes 0, 14 to 18 and 31 | one line per probe: INP - VTH (V), decision (0 or 1) | range_mv, step_mv, step_14_mv to step_17_mv, dnl_step |
 | trim_curve | `trip_codeNN.dat` for every code | as for trim | range_mv, step_mv, dnl_step, inl_step |
 | offset | `trip_untrimmed.dat`, `trip_trimmed.dat` | as for trim | untrimmed_mv, trimmed_mv (magnitudes) |
+| threshold | `trip_vthNNN.dat` for VTH 20 to 300 mV above VREF, `vref.dat` | trip files as for trim; `vref.dat`: VREF, VDD (V) | vref_v, trip_NNN_mv, drift_NNN_mv, drift_worst_mv |
 | frames | `frames.dat`, `frames.sched` | `wrdata frames.dat v(dout)`: t, v; schedule: a line `vdd V`, then one line per frame `frame t_start t_end expected` (expected 0 or 1) | errors |
-| channel | `channel.dat`, `channel.sched` | wrdata of hit, cal_done, en, trim4..trim0 (t, v pairs); schedule: `vdd V`, `period T`, one `en_rise T` per enable in order, then the frames as above | cal_done_cycles, missed_hits, false_hits, early_hits, code_quiet, code_disturbed (the deck itself prints idd_ua) |
+| channel | `channel.dat`, `channel.sched` | wrdata of hit, cal_done, en, trim4..trim0 (t, v pairs); schedule: `vdd V`, `period T`, one `en_rise T` per enable in order, then the frames as above | cal_done_cycles, missed_hits, false_hits, early_hits, settle_hits, code_quiet, code_disturbed (the deck itself prints idd_ua) |
 
 The loop benches (csa_loop, shaper_loop, vcal_loop, vgf_loop), decision and
 powerup write no files. Their decks print pm_deg and ugf_mhz, decision_ns, and
@@ -27,6 +29,18 @@ the loop gain at 1/(2 pi tau). The channel deck also prints its own idd_ua,
 baseline, peak1 and q1_mv. The command bench rules (pt_disc.toml) runs
 `layout/rules.py` on the drawn GDS and prints lu_b_violations and
 wide_metal_violations.
+
+The command benches of the model and the controller are listed below. The
+model benches simulate their transistor decks through the header and netlist
+that signoff gives them, in their own folder.
+
+| bench | command | prints |
+|---|---|---|
+| model | `model/run_model.py`: pulse at 1 fC (the fit) and 3 fC, trim curve of all 32 codes and noise on transistors, then the model in Icarus | peak_error_pct, the model's gain_mv_fc, peaking_ns, step_mv, range_mv, dnl_step, enc_e, and the transistor figures it used |
+| linearity | `model/run_model.py linearity`: peaks from 0.25 to 10 fC on transistors and in the model (make model-linearity) | the peak of each charge |
+| decision_curve | `scripts/decision_curve.py`: benches/decision.sp at 0.5 to 20 mV overdrive (make datasheet) | decision_ns_odN, wrong_odN |
+| logic | `tb/run_logic.sh`: tb/tb_logic.sv around the model and pt_ctrl, and tb/tb_reset.sv, in Icarus | failures, unknown_outputs |
+| flow | `flow/run_flow.sh`: pt_ctrl through the OpenROAD flow, then OpenSTA at the slow and fast libraries with a 5 % derate | setup_slack_ns, hold_slack_ns, violations, area_um2, cells |
 
 ## 2. Methods
 
@@ -62,7 +76,8 @@ sequence is given in the table below.
 | 2.6 us | 10 fC pulse with EN low, no hit allowed |
 | 4.0 us | EN rises, quiet calibration (code_quiet) |
 | 5.5 us | EN falls; at 6.0 us it rises again, with a 10 fC pulse that peaks during the MSB comparisons (code_disturbed) |
-| 7.5 us | eight 1 us frames: 2 fC, 2 fC, 0, 0, 2 fC, 0, 2 fC, 0 |
+| 6.6 us | 10 fC pulse about 400 ns before the second CAL_DONE, about 190 mV above the baseline when CAL_DONE rises at typical (settle_hits) |
+| 8.5 us | eight 1 us frames: 2 fC, 2 fC, 0, 0, 2 fC, 0, 2 fC, 0 |
 
 The deck prints idd_ua, the mean supply current over two empty frames with
 the clock running.

@@ -339,5 +339,9 @@ With the synchroniser, CAL_DONE rises 39 to 40 cycles after EN. comp (DOUT,
 decided on the CK rise and held by the set-reset latch) is captured on the CLK
 fall, half a cycle after the decision, so a new decision never races the
 capture. Everything else works on the CLK rise. A trial bit is kept when comp is
-1 (the trip point is still below zero). HIT is the registered decision AND
-CAL_DONE of the previous edge, so HIT is never 1 while CAL_DONE is 0.
+1 (the trip point is still below zero).
+
+HIT is the registered decision, gated by an arm flag. The flag is cleared by
+reset and set by the first decision below threshold that is captured while
+CAL_DONE is 1. A pulse still on the shaper when calibration ends therefore
+gives no HIT, and HIT is never 1 while CAL_DONE is 0.

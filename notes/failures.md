@@ -283,3 +283,10 @@ Each failure met while designing: symptom, cause, fix.
   the baseline at CAL_DONE: a real charge reported late, not a false hit. Fix:
   the figure was withdrawn; hits after the quiet calibration, where no charge
   comes, are counted by early_hits.
+- A pulse in progress at CAL_DONE counted as a hit. Symptom: with a 10 fC
+  pulse about 400 ns before the second CAL_DONE, the shaper output is still
+  about 190 mV above the baseline when CAL_DONE rises, and HIT would rise one
+  cycle later for a charge that arrived while calibration ran. Cause: HIT was
+  gated by CAL_DONE alone. Fix: an arm flag, set by the first decision below
+  threshold after CAL_DONE, gates HIT; the channel bench keeps the pulse and
+  holds settle_hits to 0, and its frames start at 8.5 us, after the tail.
