@@ -185,7 +185,7 @@ def main(argv):
     for block in SCHEMATIC_BLOCKS:
         device_um2 = block_area(subcircuits, block) * 1e12
         rows.append(f"| {block} | {device_um2:.0f} | {device_um2 * LAYOUT_FACTOR:.0f} | estimate from device area |")
-    rows.append(f"| pt_disc | | {disc:.0f} | drawn and signed off |")
+    rows.append(f"| pt_disc | | {disc:.0f} | drawn, measured by signoff |")
     routed = "not run" if controller is None else f"{controller:.0f}"
     rows.append(f"| pt_ctrl | | {routed} | routed |")
     replace_block(datasheet, "area_estimate.py", lines + rows)
