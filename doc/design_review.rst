@@ -75,7 +75,7 @@ in ``signoff/pending``.
      - CI at its time limit before the extracted core; the offset bench is 145 of 180 CPU-minutes
      - medium
      - lock lists the longest benches first; offset bench with nine probes a search and a wait for CAL_DONE in place of a fixed 1.5 us; trtol kept at 7 beside the d_cosim bridges; the extracted core simulated with its parallel fingers merged; the small configurations run beside the main one
-     - CI wall time in each closing note; 36 min with the model bench, whose slow corner (8 min) starts last and runs again for the model fault
+     - CI wall time in each closing note; 34 to 36 min with the model bench, whose slow corner (8 min) starts last and runs again for the model fault
    * - R13
      - mid-scale DNL of the trim DAC: steps of 2.52 and 1.82 mV at codes 15 to 17 against a 2.00 mV mean
      - medium

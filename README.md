@@ -121,7 +121,7 @@ line, and only **SIGNOFF PASS** is signed off. Today
 `signoff/pending` because signoff refuses their command bench, and `make
 rules` holds their counts at 0 instead.
 
-CI takes about 36 minutes on 8 cores, above its 30-minute aim. The model bench
+CI takes 34 to 36 minutes on 8 cores, above its 30-minute aim. The model bench
 at the slow corner takes 8 minutes, because the trim probes there keep three
 clock cycles each (one cycle moves the trip points by up to 0.5 mV on ss
 devices). It starts last in the locked row order and runs again for the
