@@ -6,15 +6,11 @@ offset over many drawn offsets, and calibrations with a pulse at every cycle.
 Pure functions; scripts/model_offset.py and scripts/model_calibration.py run
 the benches and write the records."""
 
-import math
-
 import numpy as np
 
 from meas import MeasError, read_table
 from meas.datasheet import corner_values
-
-CODES = 32
-PARAM_KEYS = ("gain_mv_fc", "peaking_ns", "baseline_mv", "enc_e", "t_dec_ns")
+from meas.model import CODES, parse_parameters
 
 
 # ---- model parameter file ----
@@ -25,38 +21,11 @@ def read_params(path):
             text = f.read()
     except OSError as e:
         raise MeasError(f"{path}: cannot read ({e.strerror})")
-    params, trips = {}, {}
-    for n, line in enumerate(text.splitlines(), 1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        key, args = fields[0], fields[1:]
-        try:
-            values = [float(a) for a in args]
-        except ValueError:
-            raise MeasError(f"{path}:{n}: not a number: {line.strip()!r}")
-        if not all(math.isfinite(v) for v in values):
-            raise MeasError(f"{path}:{n}: not finite: {line.strip()!r}")
-        if key == "trip_mv":
-            if len(values) != 2 or values[0] != int(values[0]) or not 0 <= values[0] < CODES:
-                raise MeasError(f"{path}:{n}: 'trip_mv' takes a code 0..{CODES - 1} and a value")
-            code = int(values[0])
-            if code in trips:
-                raise MeasError(f"{path}:{n}: trip_mv {code} given twice")
-            trips[code] = values[1]
-        elif key in PARAM_KEYS:
-            if len(values) != 1:
-                raise MeasError(f"{path}:{n}: '{key}' takes one number")
-            if key in params:
-                raise MeasError(f"{path}:{n}: '{key}' given twice")
-            params[key] = values[0]
-        else:
-            raise MeasError(f"{path}:{n}: unknown key {key!r}")
-    missing = [k for k in PARAM_KEYS if k not in params]
-    missing += [f"trip_mv {c}" for c in range(CODES) if c not in trips]
-    if missing:
-        raise MeasError(f"{path}: lacks {', '.join(missing)}")
-    return params, np.array([trips[c] for c in range(CODES)])
+    try:
+        params = parse_parameters(text)
+    except MeasError as e:
+        raise MeasError(f"{path}: {e}")
+    return params, np.array(params.pop("trip_mv"))
 
 
 def trim_range(trips):
