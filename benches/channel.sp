@@ -36,7 +36,7 @@ vclk clksrc 0 pulse(0 {vdd} 10n 200p 200p 12.3n 25n)
 rclk clksrc clk 50
 ven ensrc 0 pwl(0 0 4u 0 {4u+200p} {vdd} 5.5u {vdd} {5.5u+200p} 0 6u 0 {6u+200p} {vdd})
 ren ensrc en 50
-xch vdd 0 det iref vth clk en hit cal_done trim4 trim3 trim2 trim1 trim0 pt_channel
+xch vdd 0 det iref vth clk en hit cal_done trim4 trim3 trim2 trim1 trim0 0 0 pt_channel
 * output loads, kit buffers
 xlh  hitb  hit      vdd 0 sg13g2_buf_1
 xlc  cdb   cal_done vdd 0 sg13g2_buf_1

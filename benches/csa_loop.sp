@@ -14,7 +14,7 @@ xlo   lo vdd 0 sg13g2_tielo
 xhi   hi vdd 0 sg13g2_tiehi
 
 * bias currents and references
-xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird pt_bias
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird 0 0 pt_bias
 
 * pt_csa opened at its output
 xamp  vdd 0 det vref csa ib_csa pt_csa_amp
@@ -24,7 +24,7 @@ xfb   det fbk vgf 0 pt_csa_fb
 
 * shaper and discriminator load
 xsh   vdd 0 csa shp vref vgf ib_sh pt_shaper
-xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird pt_disc
+xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird 0 0 pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
 
 * detector and threshold

@@ -13,7 +13,7 @@ decision: pt_disc with pt_bias, latch decision time at 1 mV overdrive
 vdd   vdd 0 {vdd}
 iref  vdd iref dc 5u
 ciref iref 0 0.5p
-xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird pt_bias
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird 0 0 pt_bias
 xdc   ib_csa ib_csa vdd vdd sg13_lv_pmos w=4u l=2u
 xds   ib_sh ib_sh vdd vdd sg13_lv_pmos w=2u l=2u
 
@@ -47,7 +47,7 @@ rclk  clksrc clkin 50
 xbck  ck clkin vdd 0 sg13g2_buf_4
 
 * discriminator and its load
-xdisc vdd 0 inp vth vcal ck tlo thi tlo tlo tlo tlo ib_pre dout iref ird pt_disc
+xdisc vdd 0 inp vth vcal ck tlo thi tlo tlo tlo tlo ib_pre dout iref ird 0 0 pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
 cdoutb doutb 0 5f
 

@@ -40,7 +40,7 @@ xbck ck clkin vdd 0 sg13g2_buf_4
 * Fixed code 16 and CAL low, from kit tie cells.
 xhi t4 vdd 0 sg13g2_tiehi
 xlo lo vdd 0 sg13g2_tielo
-xafe vdd 0 det iref vth ck lo t4 lo lo lo lo dout pt_afe
+xafe vdd 0 det iref vth ck lo t4 lo lo lo lo dout 0 0 pt_afe
 * DOUT drives its next stage, a kit buffer.
 xbout doutb dout vdd 0 sg13g2_buf_1
 cdoutb doutb 0 5f

@@ -11,14 +11,14 @@ xlo   lo vdd 0 sg13g2_tielo
 xhi   hi vdd 0 sg13g2_tiehi
 
 * bias, CSA and shaper
-xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird pt_bias
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird 0 0 pt_bias
 xcsa  vdd 0 det csa vref vgf ib_csa pt_csa
 xsh   vdd 0 csa shp vref vgf ib_sh pt_shaper
 
 * discriminator in reset, code 16
 * CK is held low (latch in reset) because ngspice has no periodic noise
 * analysis. The ENC is therefore a .noise estimate.
-xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird pt_disc
+xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird 0 0 pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
 
 * detector, 1 fC through an ammeter

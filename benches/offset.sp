@@ -9,7 +9,7 @@ offset: pt_disc with pt_bias and pt_ctrl, trip point before and after calibratio
 vdd   vdd 0 {vdd}
 iref  vdd iref dc 5u
 ciref iref 0 0.5p
-xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird pt_bias
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird 0 0 pt_bias
 xdc   ib_csa ib_csa vdd vdd sg13_lv_pmos w=4u l=2u
 xds   ib_sh ib_sh vdd vdd sg13_lv_pmos w=2u l=2u
 
@@ -30,7 +30,7 @@ ren   ensrc enin 50
 xben  eni enin vdd 0 sg13g2_buf_1
 
 * discriminator and controller
-xdisc vdd 0 inp vth vcal ck cal t4 t3 t2 t1 t0 ib_pre dout iref ird pt_disc
+xdisc vdd 0 inp vth vcal ck cal t4 t3 t2 t1 t0 ib_pre dout iref ird 0 0 pt_disc
 xbcmp comp dout vdd 0 sg13g2_buf_1
 xctrl vdd 0 clkc eni comp hit cal_done cal t4 t3 t2 t1 t0 pt_ctrl
 xlh   hitb hit vdd 0 sg13g2_buf_1

@@ -22,7 +22,7 @@ cvth vth 0 1p
 * Clock held low, CAL low, trim code 16, from kit tie cells.
 xlo lo vdd 0 sg13g2_tielo
 xhi t4 vdd 0 sg13g2_tiehi
-xafe vdd 0 det iref vth lo lo t4 lo lo lo lo dout pt_afe
+xafe vdd 0 det iref vth lo lo t4 lo lo lo lo dout 0 0 pt_afe
 xbout doutb dout vdd 0 sg13g2_buf_1
 cdoutb doutb 0 5f
 

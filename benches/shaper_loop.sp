@@ -14,7 +14,7 @@ xlo   lo vdd 0 sg13g2_tielo
 xhi   hi vdd 0 sg13g2_tiehi
 
 * bias and CSA
-xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird pt_bias
+xbias vdd 0 iref ib_csa ib_sh ib_pre vref vcal vgf ird 0 0 pt_bias
 xcsa  vdd 0 det csa vref vgf ib_csa pt_csa
 
 * pt_shaper opened at the OTA output
@@ -24,7 +24,7 @@ iinj  0 shp dc 0 ac 0
 xnet  csa vg net vgf 0 pt_shaper_net
 
 * discriminator load
-xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird pt_disc
+xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird 0 0 pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
 
 * detector and threshold

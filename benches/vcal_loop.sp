@@ -17,7 +17,8 @@ xhi   hi   vdd 0 sg13g2_tiehi
 * pt_bias, opened at the buffer's inverting gate
 * --------------------------------------------------------------------------
 xtree vdd 0 iref ird ib_csa ib_sh ib_pre pd vr rd vgf pt_bias_tree
-xbuf  vdd 0 vr fb vcal pd pt_bias_buf
+xsel  vdd 0 0 vr 0 bi pt_bias_select
+xbuf  vdd 0 bi fb vcal pd pt_bias_buf
 vinj  fb   vcal dc 0 ac 0
 iinj  0    vcal dc 0 ac 0
 xfilt 0 vcal vgf vref pt_bias_filter
@@ -30,7 +31,7 @@ xvgf  vdd 0 vcal vgf vgf rd pt_bias_vgf
 * VCAL, its heaviest load and the state in which it must settle.
 xcsa  vdd 0 det csa vref vgf ib_csa pt_csa
 xsh   vdd 0 csa shp vref vgf ib_sh pt_shaper
-xdisc vdd 0 shp vth vcal lo hi hi lo lo lo lo ib_pre dout iref ird pt_disc
+xdisc vdd 0 shp vth vcal lo hi hi lo lo lo lo ib_pre dout iref ird 0 0 pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
 cdet  det    0 1p
 vvth  vthsrc 0 dc 0.48

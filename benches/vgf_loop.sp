@@ -19,7 +19,8 @@ xhi   hi   vdd 0 sg13g2_tiehi
 * The VGF side keeps the follower, its sink, xcg and every Rf, Rpz and
 * filter gate; the gate side is the nine replica gates alone.
 xtree vdd 0 iref ird ib_csa ib_sh ib_pre pd vr rd vgf pt_bias_tree
-xbuf  vdd 0 vr vcal vcal pd pt_bias_buf
+xsel  vdd 0 0 vr 0 bi pt_bias_select
+xbuf  vdd 0 bi vcal vcal pd pt_bias_buf
 xfilt 0 vcal vgf vref pt_bias_filter
 xvgf  vdd 0 vcal g vgf rd pt_bias_vgf
 vinj  g    vgf dc 0 ac 0
@@ -30,7 +31,7 @@ iinj  0    vgf dc 0 ac 0
 * --------------------------------------------------------------------------
 xcsa  vdd 0 det csa vref vgf ib_csa pt_csa
 xsh   vdd 0 csa shp vref vgf ib_sh pt_shaper
-xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird pt_disc
+xdisc vdd 0 shp vth vcal lo lo hi lo lo lo lo ib_pre dout iref ird 0 0 pt_disc
 xbout doutb dout vdd 0 sg13g2_buf_1
 cdet  det    0 1p
 vvth  vthsrc 0 dc 0.48

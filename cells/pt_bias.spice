@@ -5,9 +5,10 @@
 * --------------------------------------------------------------------------
 * block
 * --------------------------------------------------------------------------
-.subckt pt_bias VDD VSS IREF IB_CSA IB_SH IB_PRE VREF VCAL VGF IRD
+.subckt pt_bias VDD VSS IREF IB_CSA IB_SH IB_PRE VREF VCAL VGF IRD MODE VBL
 xtree VDD VSS IREF IRD IB_CSA IB_SH IB_PRE pd vr rd VGF pt_bias_tree
-xbuf  VDD VSS vr VCAL VCAL pd pt_bias_buf
+xsel  VDD VSS MODE vr VBL bi pt_bias_select
+xbuf  VDD VSS bi VCAL VCAL pd pt_bias_buf
 xfilt VSS VCAL VGF VREF pt_bias_filter
 xvgf  VDD VSS VCAL VGF VGF rd pt_bias_vgf
 .ends pt_bias
@@ -63,6 +64,22 @@ xmfb2  fb2  IRD fb3 VSS sg13_lv_nmos w=2u l=4u
 xmfb3  fb3  IRD fb4 VSS sg13_lv_nmos w=2u l=4u
 xmfb4  fb4  IRD VSS VSS sg13_lv_nmos w=2u l=4u
 .ends pt_bias_tree
+
+* --------------------------------------------------------------------------
+* buffer reference: IREF x R in mode 0, VBL in mode 1
+* --------------------------------------------------------------------------
+.subckt pt_bias_select VDD VSS MODE VR VBL OUT
+
+* MODE complement
+xmdn  MODEB MODE  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmdp  MODEB MODE  VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* switches into the buffer's gate
+* No DC current flows, so on-resistance only slows a change of mode. Long
+* channels: with VBL tied to VSS in mode 0, xsv leaks from VR at Vgs = 0.
+xsr   VR   MODEB OUT VSS sg13_lv_nmos w=1u l=1u
+xsv   VBL  MODE  OUT VSS sg13_lv_nmos w=1u l=1u
+.ends pt_bias_select
 
 * --------------------------------------------------------------------------
 * VCAL buffer, unity gain

@@ -2,13 +2,14 @@
 * pt_channel.spice   channel: analog top, controller, pin buffers
 * ==========================================================================
 .include ../rtl/pt_ctrl_cosim.spice
-.subckt pt_channel VDD VSS DET IREF VTH CLK EN HIT CAL_DONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xafe  VDD VSS DET IREF VTH CK CAL T4 T3 T2 T1 T0 DOUT pt_afe
+.subckt pt_channel VDD VSS DET IREF VTH CLK EN HIT CAL_DONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MODE VBL
+xafe  VDD VSS DET IREF VTH CK CAL T4 T3 T2 T1 T0 DOUT MODEI VBL pt_afe
 
 * input pins
 xbck  CK   CLK  VDD VSS sg13g2_buf_4   $ latch clock: drives the latch tail and reset devices
 xbckc CLKC CLK  VDD VSS sg13g2_buf_1   $ controller clock
 xben  ENI  EN   VDD VSS sg13g2_buf_1
+xbmd  MODEI MODE VDD VSS sg13g2_buf_1
 xbcmp COMP DOUT VDD VSS sg13g2_buf_1   $ DOUT into the logic
 
 * controller

@@ -1,0 +1,113 @@
+# ==========================================================================
+# spread.py   threshold flip point of one channel, both modes
+# ==========================================================================
+"""Flip point of the threshold after calibration, in matrix mode (1) and in
+the specification's mode (0), from the spread bench.
+
+A probe file holds one probe a line: VTH - centre (V) and the decision
+(1: shaper output above VTH). The flip point lies between the highest VTH
+that decided 1 and the lowest that decided 0; a 1 above a 0 contradicts it.
+A level file holds one line of name-value pairs, in mV but the code:
+
+    centre C shp S vcal V vref R vbl B code N
+
+    mode 1  residual_mv    flip point - VBL
+            base1_mv       resting shaper output - VBL, before calibration
+            vcal1_mv       VCAL - VBL (the buffer's offset)
+            code1          trim code found
+    mode 0  trip0_mv       VTH at the flip point
+            resid0_mv      flip point - resting shaper output
+            vref0_mv       VREF
+            shp_vcal0_mv   resting shaper output - VCAL
+            code0          trim code found
+
+Usage: python3 -m meas.spread
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from meas import MeasError, data_dir, read_table, run
+from meas.trip import trip_point
+
+LEVEL_KEYS = ("centre", "shp", "vcal", "vref", "vbl", "code")
+
+
+def flip_point(vth, d):
+    """VTH (V) at which the decision falls from 1 to 0 as VTH rises."""
+    return -trip_point(-np.asarray(vth, dtype=float), d)
+
+
+def flip_file(path):
+    a = read_table(path, 2)
+    try:
+        return flip_point(a[:, 0], a[:, 1])
+    except MeasError as e:
+        raise MeasError(f"{path}: {e}")
+
+
+def read_levels(path):
+    """The name-value pairs of a level file, every key of LEVEL_KEYS once."""
+    try:
+        with open(path) as f:
+            lines = [line for line in f.read().splitlines() if line.strip()]
+    except OSError as e:
+        raise MeasError(f"{path}: cannot read ({e.strerror})")
+    if len(lines) != 1:
+        raise MeasError(f"{path}: {len(lines)} lines, expected 1")
+    fields = lines[0].split()
+    if len(fields) != 2 * len(LEVEL_KEYS):
+        raise MeasError(f"{path}: {len(fields)} fields, expected {2 * len(LEVEL_KEYS)}")
+    levels = {}
+    for key, text in zip(fields[0::2], fields[1::2]):
+        if key not in LEVEL_KEYS or key in levels:
+            raise MeasError(f"{path}: unexpected or repeated name {key!r}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasError(f"{path}: not a number for {key}: {text!r}")
+        if not np.isfinite(value):
+            raise MeasError(f"{path}: not finite for {key}")
+        levels[key] = value
+    code = levels["code"]
+    if code != round(code) or not 0 <= code <= 31:
+        raise MeasError(f"{path}: code {code:g} is not 0 to 31")
+    return levels
+
+
+def mode1_figures(flip_v, lv):
+    flip_mv = lv["centre"] + flip_v * 1e3
+    return [
+        ("residual_mv", flip_mv - lv["vbl"]),
+        ("base1_mv", lv["shp"] - lv["vbl"]),
+        ("vcal1_mv", lv["vcal"] - lv["vbl"]),
+        ("code1", int(lv["code"])),
+    ]
+
+
+def mode0_figures(flip_v, lv):
+    flip_mv = lv["centre"] + flip_v * 1e3
+    return [
+        ("trip0_mv", flip_mv),
+        ("resid0_mv", flip_mv - lv["shp"]),
+        ("vref0_mv", lv["vref"]),
+        ("shp_vcal0_mv", lv["shp"] - lv["vcal"]),
+        ("code0", int(lv["code"])),
+    ]
+
+
+def main(argv):
+    if argv:
+        raise MeasError(f"no argument expected, got {argv}")
+    d = data_dir()
+    flip1 = flip_file(os.path.join(d, "spread_mode1.dat"))
+    flip0 = flip_file(os.path.join(d, "spread_mode0.dat"))
+    lv1 = read_levels(os.path.join(d, "spread_mode1.lvl"))
+    lv0 = read_levels(os.path.join(d, "spread_mode0.lvl"))
+    return mode1_figures(flip1, lv1) + mode0_figures(flip0, lv0)
+
+
+if __name__ == "__main__":
+    sys.exit(run("meas.spread", main))
