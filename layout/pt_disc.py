@@ -12,9 +12,13 @@ import pya
 # ============================================================================
 
 SIZE = {
-    # input switches, CAL inverter
+    # input switches, select gates (each NOR device as xnan1 or xnap1)
     "xcin":  (0.5,  0.13, 1),
     "xcip":  (1.0,  0.13, 1),
+    "xmdn":  (0.5,  0.13, 1),
+    "xmdp":  (1.0,  0.13, 1),
+    "xnan1": (0.5,  0.13, 1),
+    "xnap1": (2.0,  0.13, 1),
     "xsa":   (4.0,  0.13, 2),
     # preamplifier
     "xmb":   (10.0, 1.0,  2),
@@ -311,6 +315,7 @@ JOINED     = ["4", "3", "2", "1"]    # bits of more than one unit
 C_LAYER    = {"4": "Metal2", "3": "Metal3", "2": "Metal2", "1": "Metal3"}
 C_STEP     = 0.60                    # C trunks, alternating layers
 SELECTS    = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "CAL"]
+GATE_NETS  = ["MODE", "MODEB", "CALB"]   # on TRIM levels right of the units
 SEL_FIRST  = 1.40                    # driver NMOS gate edge to the first select trunk
 C_FIRST    = 1.45                    # strip edge to the first C trunk, 1 um clear of OUTP
 JOIN_FIRST = 2.16                    # gate edge to the first join track, 1.5 um clear of OUTN
@@ -338,7 +343,9 @@ def switch_rows(strip_edge):
     for i, net in enumerate(SELECTS):
         y[net] = y["drv_ng"] + SEL_FIRST + TRUNK_STEP * i
     y["drv_pg"] = y[SELECTS[-1]] + 0.60
-    y["ntap"] = y["drv_pg"] + max(DRV_P, SIZE["xcip"][0]) + 0.35 + 0.5
+    y["ntap"] = y["drv_pg"] + max(DRV_P, SIZE["xcip"][0], SIZE["xmdp"][0], SIZE["xnap1"][0]) + 0.35 + 0.5
+    for net, level in zip(GATE_NETS, SELECTS):
+        y[net] = y[level]
     y["vss_drv"] = y["drv_n"] + DRV_N / 2
     return y
 
@@ -393,26 +400,71 @@ def switch_unit(x0, y, kind):
     via1(x0 + 0.515, y[select_net(kind)])
 
 
-# CAL inverter of the input switches, in the driver rows
-def cal_inverter(x0, y):
-    w_n, w_p = SIZE["xcin"][0], SIZE["xcip"][0]
+# Gates of the switch selects, in the driver rows right of the units: an
+# input contact left of each gate column, its stub up to the input's track.
+def gate_input(y, contact, gate, level):
+    at = y["drv_ng"]
+    box("GatPoly", min(gate[0], contact - 0.15), at + 0.75, max(gate[1], contact + 0.15), at + 1.05)
+    box("Cont", contact - 0.08, at + 0.82, contact + 0.08, at + 0.98)
+    box("Metal1", contact - 0.105, at + 0.77, contact + 0.105, level)
+    via1(contact, level)
+
+
+def inverter(x0, y, names, net):
+    w_n, w_p = SIZE[names[0]][0], SIZE[names[1]][0]
     nmos = Mos("n", x0, y["drv_ng"] - w_n, w_n, DRV_L, 1)
     pmos = Mos("p", x0, y["drv_pg"], w_p, DRV_L, 1, mirror=True)
-
-    def at(offset):
-        return y["drv_ng"] + offset
-
     for a, b in nmos.gates:
         box("GatPoly", a, y["drv_ng"], b, y["drv_pg"])
-    box("GatPoly", x0 + 0.05, at(0.75), x0 + 0.47, at(1.05))
-    box("Cont", x0 + 0.12, at(0.82), x0 + 0.28, at(0.98))
-    box("Metal1", x0 + 0.095, at(0.77), x0 + 0.305, y["CAL"])
-    via1(x0 + 0.20, y["CAL"])
+    gate_input(y, x0 + 0.20, nmos.gates[0], y[net])
     via1(nmos.strips[0], y["vss_drv"])
     strip_to(pmos, 0, y["ntap"], via=False)
     box("Metal1", nmos.strips[1] - 0.08, y["drv_ng"], nmos.strips[1] + 0.08, y["drv_pg"])
-    stack(nmos.strips[1], at(0.38))
-    return nmos.strips[1], at(0.38)
+    return x0 + 0.20, nmos.strips[1]
+
+
+# NOR of CALB and MODE or MODEB. The NMOS pair has the output on both outer
+# strips, joined below it, so that the output line meets the drain of the
+# PMOS series pair straight above.
+def nor_gate(x0, y, select):
+    w_n, w_p = SIZE["xnan1"][0], SIZE["xnap1"][0]
+    nmos = Mos("n", x0, y["drv_ng"] - w_n, 2 * w_n, DRV_L, 2)
+    pmos = Mos("p", x0, y["drv_pg"], 2 * w_p, DRV_L, 2, mirror=True)
+    for a, b in nmos.gates:
+        box("GatPoly", a, y["drv_ng"], b, y["drv_pg"])
+    gate_input(y, x0 + 0.20, nmos.gates[0], y[select])
+    gate_input(y, x0 + 0.80, nmos.gates[1], y["CALB"])
+    via1(nmos.strips[1], y["vss_drv"])
+    strip_to(pmos, 0, y["ntap"], via=False)
+    low, out = nmos.y0 - 0.40, nmos.strips[2]
+    for x in (nmos.strips[0], out):
+        box("Metal1", x - 0.08, low, x + 0.08, nmos.y0)
+    box("Metal1", nmos.strips[0] - 0.08, low, out + 0.08, low + 0.16)
+    box("Metal1", out - 0.08, y["drv_ng"], out + 0.08, y["drv_pg"])
+    return (x0 + 0.20, x0 + 0.80), out
+
+
+# CAL and MODE inverters, NOR gates of CALN and CALM on their lanes, and the
+# gates' input tracks
+def select_gates(xa, y):
+    pitch = DRV_L + DIFF_PITCH
+    out_y = y["drv_ng"] + 0.38
+    _, calb = inverter(xa + 7 * COLUMN + 5.0 - (STRIP_EDGE + pitch), y, ("xcin", "xcip"), "CAL")
+    mode, modeb = inverter(xa + 6 * COLUMN + 4.0, y, ("xmdn", "xmdp"), "MODE")
+    inputs = {"MODE": [mode], "MODEB": [modeb], "CALB": [calb]}
+    via1(modeb, y["MODEB"])
+    via1(calb, y["CALB"])
+    stack(calb, out_y)
+    reach("CALBT", calb, out_y)
+    for net, select, lane_x in (("CALN", "MODE", 6 * COLUMN + 6.75), ("CALM", "MODEB", 6 * COLUMN + 8.75)):
+        contacts, out = nor_gate(xa + lane_x - (STRIP_EDGE + 2 * pitch), y, select)
+        inputs[select].append(contacts[0])
+        inputs["CALB"].append(contacts[1])
+        stack(out, out_y)
+        reach(net, out, out_y)
+    for net, xs in inputs.items():
+        track(y[net], min(xs) - 0.145, max(xs) + 0.145)
+    label("MODE", "Metal2", mode, y["MODE"])
 
 
 # One source unit turned upright under its switch unit: VDD strip at the
@@ -478,16 +530,14 @@ def dac(xa, y_base):
     track(y["VSSH"], x_end - UNIT_PITCH + 0.005, vss_x + 0.145)
     drop("VSS", vss_x, y["VSSH"])
 
-    # drivers' supplies and selects, CAL inverter
+    # drivers' supplies and selects, the select gates
     for net in SELECTS + ["vss_drv"]:
-        track(y[net], x_left, x_right)
+        track(y[net], x_left, x_end if net.startswith("TRIM") else x_right)
     ntap(x_left, y["ntap"] - 0.5, x_right - x_left)
     box("NWell", x_left - 0.3, y["drv_pg"] - 0.4, x_right + 0.3, y["ntap"] + 0.8)
     for net in SELECTS:
         label(net, "Metal2", x_left + 0.5, y[net])
-    calbt = cal_inverter(xa + 7 * COLUMN + 5.0 - (STRIP_EDGE + DRV_L + DIFF_PITCH), y)
-    reach("CALBT", *calbt)
-    drop("CAL", xa + 6 * COLUMN + 3.0, y["CAL"])
+    select_gates(xa, y)
 
     # supplies and outputs
     for net, x in OUT_LANE.items():
@@ -520,9 +570,11 @@ SINK_ROWS = [("Ln", "ABAB", "Lp", "OUTP"), ("Lp", "BABA", "Ln", "OUTN")]
 SINK_DRAIN = {"A": "OUTN", "B": "OUTP", "Ln": "OUTN", "Lp": "OUTP"}
 MIRROR_ROWS = ["DABBADUV", "DBAABDVU"]
 MIRROR_PART = {"A": ("xn2", 4), "B": ("xn2", 4), "D": ("xn2", 4), "U": ("xnu", 2), "V": ("xnu", 2)}
-# input switches: name, gate, outer strips, middle strip
-SWITCHES = [("xsa", "CALBT", "INP", "GP"), ("xsc", "CAL", "VCAL", "GP"),
-            ("xsd", "CAL", "VCAL", "GN"), ("xsb", "CALBT", "VTH", "GN")]
+# input switches: name, gate, outer strips, middle strip; GN's three mirror GP's
+SWITCHES = [("xsa", "CALBT", "INP", "GP"), ("xsf", "CALM", "INP", "GP"), ("xsc", "CALN", "VCAL", "GP"),
+            ("xsd", "CALN", "VCAL", "GN"), ("xse", "CALM", "VBL", "GN"), ("xsb", "CALBT", "VTH", "GN")]
+# track levels above the switches; VBL and VTH share one, as the two INP switches do
+SWITCH_TRACKS = {"INP": 0, "GP": 1, "VCAL": 2, "GN": 3, "VBL": 4, "VTH": 4}
 
 
 def sinks(x0, y_base, x_right, lanes):
@@ -533,8 +585,9 @@ def sinks(x0, y_base, x_right, lanes):
     # loads and bleed sinks
     g1 = y_base + SINK_TRACKS[1] + 0.45 + finger
     g2 = g1 + 2.95
-    for i, net in enumerate(["NB", "CAL", "CALBT", "RT"]):
+    for i, net in enumerate(["NB", "CALN", "CALBT", "RT"]):
         trunk[net] = g1 + 0.80 + TRUNK_STEP * i
+    trunk["CALM"] = trunk["RT"]     # left of the cascode, RT on its right
     tap_mid = g2 + 4.81 + 0.5
     pins = {"OUTP": [[], []], "OUTN": [[], []]}
     tracks = [{}, {}]
@@ -588,20 +641,20 @@ def sinks(x0, y_base, x_right, lanes):
 
     # input switches and the VBU cascode, right of C2
     x = x + 1.5
-    gates = {"CAL": [], "CALBT": []}
-    switch_pins = {"INP": [], "VTH": [], "VCAL": [], "GP": [], "GN": []}
+    gates = {"CALN": [], "CALM": [], "CALBT": []}
+    switch_pins = {net: [] for net in SWITCH_TRACKS}
     for name, gate, outer, middle in SWITCHES:
         mos = device("n", x, g2, "xsa", mirror=True)
         gates[gate].append((mos, gate_bar(mos)[0]))
         switch_pins[outer] += [(mos, 0), (mos, 2)]
         switch_pins[middle].append((mos, 1))
         x = mos.x1 + 0.68
-    for i, net in enumerate(["INP", "GP", "VCAL", "GN", "VTH"]):
-        y = g2 + 2.45 + TRUNK_STEP * i
+    for net, level in SWITCH_TRACKS.items():
+        y = g2 + 2.45 + TRUNK_STEP * level
         wire(net, y, strips=switch_pins[net], lanes=[lanes[net]] if net in lanes else [])
         if net not in lanes:
             label(net, "Metal2", switch_pins[net][0][0].strips[0], y)
-    for net in ("CAL", "CALBT"):
+    for net in gates:
         wire(net, trunk[net], gates=gates[net], lanes=[lanes[net]])
     cascode = device("n", lanes["VBU"] - (STRIP_EDGE + SIZE["xnumc"][1] + DIFF_PITCH), g2, "xnumc", mirror=True)
     for i, net in ((0, "VBC"), (1, "VBU")):
@@ -892,7 +945,8 @@ lanes = {
     "OUTN":  OUT_LANE["OUTN"],
     "RA":    5 * COLUMN + 0.60,
     "RB":    6 * COLUMN - 0.25,
-    "CAL":   6 * COLUMN + 3.0,
+    "CALN":  6 * COLUMN + 6.75,
+    "CALM":  6 * COLUMN + 8.75,
     "GP":    7 * COLUMN - 3.50,
     "GN":    7 * COLUMN - 1.50,
     "VSS":   7 * COLUMN + 1.0,
