@@ -79,15 +79,12 @@ signoff: rtl extract
 	done; \
 	exit $$status
 
-# own rule counts on the drawn core (LU.b, wide-metal space), 0 or CI fails
+# own rule counts on the drawn core (LU.b, wide-metal space); the sign-off
+# judges them in rows lu_b and wide_metal_space
 rules: layout
-	@mkdir -p build/logs
-	$(PYTHON) layout/rules.py build/gds/pt_disc.gds pt_disc > build/logs/rules.txt
-	@cat build/logs/rules.txt
-	@grep -qx 'lu_b_violations = 0' build/logs/rules.txt
-	@grep -qx 'wide_metal_violations = 0' build/logs/rules.txt
+	$(PYTHON) layout/rules.py build/gds/pt_disc.gds pt_disc
 
-test: pytest rules signoff
+test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -138,6 +135,14 @@ results:
 clean:
 	rm -rf build
 
+# threshold spread of both modes over 20 draws at every corner (CI runs
+# mode 0 at tt only), after a whole make test for the gain of each corner
+.PHONY: spread-record
+spread-record: extract
+	signoff sim signoff/pace_tally.toml spread --corner tt,slow,fast -j $(JOBS) --out build/spread
+	$(PYTHON) scripts/spread_record.py build/spread/spec/spread $(SIGNOFF_SPEC)/values.csv \
+	  doc/threshold_spread.md doc/datasheet.md doc/plots/threshold_spread.png
+
 # model records outside CI, after a whole make test: the sigma of the drawn
 # offsets comes from its offset bench, the parameters from the model bench
 MODEL_PARAMS := $(foreach c,tt slow fast,$(c)=build/model_records/spec/model/$(c)/model_params.txt)
@@ -148,3 +153,14 @@ model-records: extract
 	$(PYTHON) scripts/model_offset.py build/signoff/pace_tally/spec/values.csv \
 	  doc/model_offset.md doc/plots/model_offset.png $(MODEL_PARAMS)
 	$(PYTHON) scripts/model_calibration.py doc/model_calibration.md doc/plots/model_calibration.png $(MODEL_PARAMS)
+
+# threshold spread of the model in both modes, after a whole make test: the
+# sigmas of the drawn levels come from the rows of SPREAD_VALUES that print
+# the spread and offset figures
+SPREAD_VALUES ?= build/signoff/pace_tally/spec/values.csv
+
+.PHONY: model-spread
+model-spread: extract
+	signoff sim signoff/pace_tally.toml model --corner tt,slow,fast -j 3 --out build/model_records
+	$(PYTHON) scripts/model_spread.py $(SPREAD_VALUES) signoff/pace_tally.toml \
+	  doc/model_spread.md doc/plots/model_spread.png $(MODEL_PARAMS)

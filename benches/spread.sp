@@ -1,11 +1,12 @@
-spread: pt_channel with pt_ctrl in d_cosim, threshold flip point after calibration, mode 1 then mode 0
+spread: pt_channel with pt_ctrl in d_cosim, threshold flip point after calibration
 * ==========================================================================
-* spread.sp   threshold flip point of one drawn channel, both modes
+* spread.sp   threshold flip point of one drawn channel
 * ==========================================================================
 .include ../cells/pt_afe.spice
 .include ../cells/pt_channel.spice
 .param vdd=1.2
 .param vbl=0.45
+.param mode=1                 $ 1: matrix mode, 0: the specification's mode
 
 * supply, reference current, quiet detector
 vdd   vdd 0 {vdd}
@@ -26,7 +27,7 @@ vclk  clksrc 0 pulse(0 {vdd} 10n 200p 200p 12.3n 25n)
 rclk  clksrc clk 50
 ven   ensrc 0 dc 0
 ren   ensrc en 50
-vmode modesrc 0 dc {vdd}
+vmode modesrc 0 dc {mode*vdd}
 rmode modesrc mode 50
 
 * channel and its output loads
@@ -45,94 +46,77 @@ set num_threads=1
 * a 1.5 times slower run. They are digital, so the analog default of 7 is
 * kept.
 set xtrtol=7
-let vbl0 = 0.45
+save v(xch.xafe.shp) v(xch.xafe.vcal) v(xch.xafe.vref) v(vbl) v(vdd) v(mode) v(xch.dout) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * ==========================================================================
-* one mode: calibrate from the operating point, then bisect VTH
+* resting levels, from the operating point
 * ==========================================================================
-* Mode 1 runs first, then mode 0 from its own operating point (VREF moves
-* with MODE through the 1.3 kHz filter, too slow for one transient). The
-* flip point is bracketed +-6.4 mV around VBL (mode 1) or the shaper's
-* resting output (mode 0), seven probes of three clock cycles: 0.1 mV.
-let m = 1
-while m >= 0
-  if m = 0
-    alter vmode dc = 0
-  end
-  alter ven dc = 0
-  save v(xch.xafe.shp) v(xch.xafe.vcal) v(xch.xafe.vref) v(vbl) v(vdd) v(xch.dout) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-  let tnext = 43n
-  stop when time > $&tnext
-  tran 0.5n 3u
-  let vddv = v(vdd)[length(v(vdd))-1]
-  let vhalf = vddv/2
-  let shp_rest = v(xch.xafe.shp)[length(v(xch.xafe.shp))-1]
-  let vcal_rest = v(xch.xafe.vcal)[length(v(xch.xafe.vcal))-1]
-  let vref_rest = v(xch.xafe.vref)[length(v(xch.xafe.vref))-1]
-  let vbl_rest = v(vbl)[length(v(vbl))-1]
+stop when time > 43n
+tran 1n 3u
+let vddv = v(vdd)[length(v(vdd))-1]
+let vhalf = vddv/2
+let m = v(mode)[length(v(mode))-1] gt vhalf
+let shp_rest = v(xch.xafe.shp)[length(v(xch.xafe.shp))-1]
+let vcal_rest = v(xch.xafe.vcal)[length(v(xch.xafe.vcal))-1]
+let vref_rest = v(xch.xafe.vref)[length(v(xch.xafe.vref))-1]
+let vbl_rest = v(vbl)[length(v(vbl))-1]
 
-  * calibrate: EN rises; run to CAL_DONE, then to the fourth clock rise after it
-  alter ven dc = $&vddv
-  delete all
-  stop when v(cal_done) > $&vhalf
-  resume
-  let tcd = time[length(time)-1]
-  let tnext = 10n + 25n*(floor((tcd - 10n)/25n) + 4) + 8n
-  delete all
-  stop when time > $&tnext
-  resume
-  let c4 = v(trim4)[length(v(trim4))-1] gt vhalf
-  let c3 = v(trim3)[length(v(trim3))-1] gt vhalf
-  let c2 = v(trim2)[length(v(trim2))-1] gt vhalf
-  let c1 = v(trim1)[length(v(trim1))-1] gt vhalf
-  let c0 = v(trim0)[length(v(trim0))-1] gt vhalf
-  let code = 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0
+* ==========================================================================
+* calibration: EN rises, run to the fourth clock rise after CAL_DONE
+* ==========================================================================
+alter ven dc = $&vddv
+delete all
+stop when v(cal_done) > $&vhalf
+resume
+let tcd = time[length(time)-1]
+let tnext = 10n + 25n*(floor((tcd - 10n)/25n) + 4) + 8n
+delete all
+stop when time > $&tnext
+resume
+let c4 = v(trim4)[length(v(trim4))-1] gt vhalf
+let c3 = v(trim3)[length(v(trim3))-1] gt vhalf
+let c2 = v(trim2)[length(v(trim2))-1] gt vhalf
+let c1 = v(trim1)[length(v(trim1))-1] gt vhalf
+let c0 = v(trim0)[length(v(trim0))-1] gt vhalf
+let code = 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0
 
-  * bisection on VTH, DOUT read 8 ns after the third clock rise
-  if m = 1
-    let centre = vbl_rest
-  else
-    let centre = shp_rest
-  end
-  let lo = -0.0064
-  let hi = 0.0064
-  let k = 0
-  while k < 7
-    let mid = (lo + hi)/2
-    let vt = centre + mid
-    alter vvth dc = $&vt
-    let tnext = tnext + 75n
-    delete all
-    stop when time > $&tnext
-    resume
-    let d = v(xch.dout)[length(v(xch.dout))-1] gt vhalf
-    if m = 1
-      echo $&mid $&d >> spread_mode1.dat
-    else
-      echo $&mid $&d >> spread_mode0.dat
-    end
-    if d
-      let lo = mid
-    else
-      let hi = mid
-    end
-    let k = k + 1
-  end
-
-  * resting levels and code of this mode
-  let shp_mv = shp_rest*1000
-  let vcal_mv = vcal_rest*1000
-  let vref_mv = vref_rest*1000
-  let vbl_mv = vbl_rest*1000
-  let centre_mv = centre*1000
-  if m = 1
-    echo centre $&centre_mv shp $&shp_mv vcal $&vcal_mv vref $&vref_mv vbl $&vbl_mv code $&code > spread_mode1.lvl
-  else
-    echo centre $&centre_mv shp $&shp_mv vcal $&vcal_mv vref $&vref_mv vbl $&vbl_mv code $&code > spread_mode0.lvl
-  end
-  delete all
-  reset
-  let m = m - 1
+* ==========================================================================
+* bisection on VTH, DOUT read 8 ns after the third clock rise
+* ==========================================================================
+* Centre: VBL in mode 1, the resting shaper output in mode 0. Seven probes
+* over +-6.4 mV give 0.1 mV.
+if m
+  let centre = vbl_rest
+else
+  let centre = shp_rest
 end
+let lo = -0.0064
+let hi = 0.0064
+let k = 0
+while k < 7
+  let mid = (lo + hi)/2
+  let vt = centre + mid
+  alter vvth dc = $&vt
+  let tnext = tnext + 75n
+  delete all
+  stop when time > $&tnext
+  resume
+  let d = v(xch.dout)[length(v(xch.dout))-1] gt vhalf
+  echo $&mid $&d >> spread.dat
+  if d
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let k = k + 1
+end
+
+* levels in mV
+let shp_mv = shp_rest*1000
+let vcal_mv = vcal_rest*1000
+let vref_mv = vref_rest*1000
+let vbl_mv = vbl_rest*1000
+let centre_mv = centre*1000
+echo mode $&m centre $&centre_mv shp $&shp_mv vcal $&vcal_mv vref $&vref_mv vbl $&vbl_mv code $&code > spread.lvl
 .endc
 .end

@@ -6,6 +6,8 @@ sample inside it. A schedule file has one item a line:
     vdd V                            supply of the run (the logic threshold is V/2)
     period T                         clock period (channel only)
     en_rise T                        time of each EN rise, in order (channel only)
+    disturbed K                      the enable (1 = first) whose calibration
+                                     takes a pulse (channel only)
     frame t_start t_end expected     expected = 1 (a pulse) or 0 (empty)
 
 frames mode   frames.dat (t, v(dout)), frames.sched
@@ -21,8 +23,10 @@ channel mode  channel.dat (t, v pairs of hit, cal_done, en, trim4 .. trim0),
                                rise, plus one if HIT starts high
               settle_hits      HIT rises from the last CAL_DONE rise to the
                                start of the first frame
-              code_quiet, code_disturbed   TRIM read half a period after the
-                               first and the last CAL_DONE rise
+              code_disturbed   TRIM read half a period after the CAL_DONE
+                               rise of enable K
+              code_quiet       the same after the last other enable
+              code_error       code_disturbed - code_quiet
 
 Usage: python3 -m meas.frames frames|channel
 """
@@ -42,14 +46,14 @@ def read_schedule(path, channel=False):
             text = f.read()
     except OSError as e:
         raise MeasError(f"{path}: cannot read ({e.strerror})")
-    s = {"vdd": None, "period": None, "en_rise": [], "frames": []}
-    nargs = {"vdd": 1, "period": 1, "en_rise": 1, "frame": 3}
+    s = {"vdd": None, "period": None, "disturbed": None, "en_rise": [], "frames": []}
+    nargs = {"vdd": 1, "period": 1, "disturbed": 1, "en_rise": 1, "frame": 3}
     for n, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
         key, args = fields[0], fields[1:]
-        if key not in nargs or (not channel and key in ("period", "en_rise")):
+        if key not in nargs or (not channel and key in ("period", "disturbed", "en_rise")):
             raise MeasError(f"{path}:{n}: unexpected line {line.strip()!r}")
         if len(args) != nargs[key]:
             raise MeasError(f"{path}:{n}: '{key}' takes {nargs[key]} numbers")
@@ -79,6 +83,10 @@ def read_schedule(path, channel=False):
             raise MeasError(f"{path}: no en_rise line")
         if any(b <= a for a, b in zip(s["en_rise"], s["en_rise"][1:])):
             raise MeasError(f"{path}: en_rise times are not in order")
+        k = s["disturbed"]
+        if k is None or k != round(k) or not 1 <= k <= len(s["en_rise"]) or len(s["en_rise"]) < 2:
+            raise MeasError(f"{path}: 'disturbed' must name one of two or more enables")
+        s["disturbed"] = int(k)
     return s
 
 
@@ -131,8 +139,10 @@ def channel_figures(t, hit, cal_done, trims, sched):
     if first_frame < done[-1]:
         raise MeasError(f"the first frame starts at {first_frame:g} s, before the last CAL_DONE rise at {done[-1]:g} s")
     settle = int(np.count_nonzero((hit_rises >= done[-1]) & (hit_rises < first_frame)))
-    quiet = trim_code(t, trims, done[0] + 0.5 * period, vdd)
-    disturbed = trim_code(t, trims, done[-1] + 0.5 * period, vdd)
+    k = sched["disturbed"] - 1
+    other = [j for j in range(len(done)) if j != k][-1]
+    disturbed = trim_code(t, trims, done[k] + 0.5 * period, vdd)
+    quiet = trim_code(t, trims, done[other] + 0.5 * period, vdd)
     return [
         ("cal_done_cycles", cycles),
         ("missed_hits", missed),
@@ -141,6 +151,7 @@ def channel_figures(t, hit, cal_done, trims, sched):
         ("settle_hits", settle),
         ("code_quiet", quiet),
         ("code_disturbed", disturbed),
+        ("code_error", disturbed - quiet),
     ]
 
 

@@ -1,15 +1,15 @@
 # ==========================================================================
 # spread.py   threshold flip point of one channel, both modes
 # ==========================================================================
-"""Flip point of the threshold after calibration, in matrix mode (1) and in
+"""Flip point of the threshold after calibration, in matrix mode (1) or in
 the specification's mode (0), from the spread bench.
 
-A probe file holds one probe a line: VTH - centre (V) and the decision
+spread.dat holds one probe a line: VTH - centre (V) and the decision
 (1: shaper output above VTH). The flip point lies between the highest VTH
 that decided 1 and the lowest that decided 0; a 1 above a 0 contradicts it.
-A level file holds one line of name-value pairs, in mV but the code:
+spread.lvl holds one line of name-value pairs, in mV but the mode and code:
 
-    centre C shp S vcal V vref R vbl B code N
+    mode M centre C shp S vcal V vref R vbl B code N
 
     mode 1  residual_mv    flip point - VBL
             base1_mv       resting shaper output - VBL, before calibration
@@ -32,7 +32,7 @@ import numpy as np
 from meas import MeasError, data_dir, read_table, run
 from meas.trip import trip_point
 
-LEVEL_KEYS = ("centre", "shp", "vcal", "vref", "vbl", "code")
+LEVEL_KEYS = ("mode", "centre", "shp", "vcal", "vref", "vbl", "code")
 
 
 def flip_point(vth, d):
@@ -71,6 +71,8 @@ def read_levels(path):
         if not np.isfinite(value):
             raise MeasError(f"{path}: not finite for {key}")
         levels[key] = value
+    if levels["mode"] not in (0.0, 1.0):
+        raise MeasError(f"{path}: mode {levels['mode']:g} is not 0 or 1")
     code = levels["code"]
     if code != round(code) or not 0 <= code <= 31:
         raise MeasError(f"{path}: code {code:g} is not 0 to 31")
@@ -98,15 +100,36 @@ def mode0_figures(flip_v, lv):
     ]
 
 
+# ==========================================================================
+# spread over the draws
+# ==========================================================================
+ELECTRONS_PER_FC = 6241.5
+
+
+def spread_figures(values_mv, gain_mv_fc, centred):
+    """Spread of the flip point over the draws: (sigma mV, worst mV, sigma
+    e- rms, worst e-). The worst is the largest distance from zero, or from
+    the mean with CENTRED (mode 0, where a common VTH sees the spread about
+    the mean); sigma is the sample standard deviation."""
+    v = np.asarray(values_mv, dtype=float)
+    if v.size < 2 or not np.all(np.isfinite(v)):
+        raise MeasError(f"a spread needs two or more finite values, got {v.size}")
+    if not gain_mv_fc > 0:
+        raise MeasError(f"gain must be positive, got {gain_mv_fc}")
+    dev = v - v.mean() if centred else v
+    sigma = float(np.std(v, ddof=1))
+    worst = float(dev[np.argmax(np.abs(dev))])
+    per_mv = ELECTRONS_PER_FC / gain_mv_fc
+    return sigma, worst, sigma * per_mv, worst * per_mv
+
+
 def main(argv):
     if argv:
         raise MeasError(f"no argument expected, got {argv}")
     d = data_dir()
-    flip1 = flip_file(os.path.join(d, "spread_mode1.dat"))
-    flip0 = flip_file(os.path.join(d, "spread_mode0.dat"))
-    lv1 = read_levels(os.path.join(d, "spread_mode1.lvl"))
-    lv0 = read_levels(os.path.join(d, "spread_mode0.lvl"))
-    return mode1_figures(flip1, lv1) + mode0_figures(flip0, lv0)
+    flip = flip_file(os.path.join(d, "spread.dat"))
+    lv = read_levels(os.path.join(d, "spread.lvl"))
+    return mode1_figures(flip, lv) if lv["mode"] == 1.0 else mode0_figures(flip, lv)
 
 
 if __name__ == "__main__":

@@ -117,13 +117,14 @@ def channel_case(cycles=(40, 45), codes=(12, 13), hit_starts_high=False, settle=
         trims.append(pwl(t, [(0, level[0]), (1e-6, level[0]), (1e-6 + EDGE, level[1]),
                              (2e-6, level[1]), (2e-6 + EDGE, level[0]), (3e-6, level[0]),
                              (3e-6 + EDGE, level[2]), (1, level[2])]))
-    sched = {"vdd": VDD, "period": PERIOD, "en_rise": list(EN_RISE), "frames": frame_lines(FRAME0)}
+    sched = {"vdd": VDD, "period": PERIOD, "disturbed": 2, "en_rise": list(EN_RISE),
+             "frames": frame_lines(FRAME0)}
     return t, hit, cal_done, en, trims, sched
 
 
 def write_channel(folder, t, hit, cal_done, en, trims, sched):
     write_wrdata(folder / "channel.dat", t, hit, cal_done, en, *trims)
-    lines = [f"vdd {sched['vdd']}", f"period {sched['period']}"]
+    lines = [f"vdd {sched['vdd']}", f"period {sched['period']}", f"disturbed {sched['disturbed']}"]
     lines += [f"en_rise {x:.9e}" for x in sched["en_rise"]]
     lines += [f"frame {a:.9e} {b:.9e} {e}" for a, b, e in sched["frames"]]
     (folder / "channel.sched").write_text("\n".join(lines) + "\n")
@@ -161,7 +162,14 @@ def test_channel_frames_before_cal_done_fail():
 def test_channel_codes_in_order():
     t, hit, cal_done, en, trims, sched = channel_case(codes=(19, 3))
     f = dict(channel_figures(t, hit, cal_done, trims, sched))
-    assert (f["code_quiet"], f["code_disturbed"]) == (19, 3)
+    assert (f["code_quiet"], f["code_disturbed"], f["code_error"]) == (19, 3, -16)
+
+
+def test_channel_first_calibration_disturbed():
+    t, hit, cal_done, en, trims, sched = channel_case(codes=(19, 3))
+    sched["disturbed"] = 1
+    f = dict(channel_figures(t, hit, cal_done, trims, sched))
+    assert (f["code_quiet"], f["code_disturbed"], f["code_error"]) == (3, 19, 16)
 
 
 def test_channel_hit_starting_high_is_early():
@@ -176,7 +184,15 @@ def test_channel_cli(tmp_path, run_meas):
     f = figures(out)
     assert f == {"cal_done_cycles": pytest.approx(45.0, abs=0.05), "missed_hits": 1,
                  "false_hits": 1, "early_hits": 1, "settle_hits": 1, "code_quiet": 12,
-                 "code_disturbed": 13}
+                 "code_disturbed": 13, "code_error": 1}
+
+
+@pytest.mark.parametrize("line", ["", "disturbed 3", "disturbed 0", "disturbed 1.5", "disturbed x"])
+def test_channel_bad_disturbed_fails(tmp_path, run_meas, line):
+    write_channel(tmp_path, *channel_case())
+    text = (tmp_path / "channel.sched").read_text().replace("disturbed 2", line)
+    (tmp_path / "channel.sched").write_text(text)
+    assert_fails(run_meas("frames", "channel"))
 
 
 def test_channel_no_cal_done_fails(tmp_path, run_meas):

@@ -1,0 +1,127 @@
+# ==========================================================================
+# test_meas_spread.py   threshold flip points of both modes
+# ==========================================================================
+"""meas.spread: flip point of VTH after calibration, levels, both modes."""
+
+import numpy as np
+import pytest
+
+from conftest import assert_fails, figures
+from meas import MeasError
+from meas.spread import flip_point, spread_figures
+
+# A bisection of VTH - centre around a flip point of +0.35 mV, as run:
+# highest 1 at +0.3 mV, lowest 0 at +0.4 mV.
+PROBES = [(0.0, 1), (3.2e-3, 0), (1.6e-3, 0), (0.8e-3, 0), (0.4e-3, 0),
+          (0.2e-3, 1), (0.3e-3, 1)]
+
+LEVELS1 = "mode 1 centre 450.0 shp 453.2 vcal 449.3 vref 454.3 vbl 450.0 code 17\n"
+LEVELS0 = "mode 0 centre 461.5 shp 461.5 vcal 457.6 vref 462.5 vbl 450.0 code 12\n"
+
+
+def write_probes(path, probes):
+    path.write_text("".join(f"{x:.6e} {d}\n" for x, d in probes))
+
+
+def write_case(folder, probes=PROBES, levels=LEVELS1):
+    write_probes(folder / "spread.dat", probes)
+    (folder / "spread.lvl").write_text(levels)
+
+
+def test_flip_point_known():
+    x, d = zip(*PROBES)
+    assert flip_point(x, d) == pytest.approx(0.35e-3, abs=1e-12)
+
+
+def test_flip_point_sign():
+    x, d = zip(*[(-p, dd) for p, dd in [(0.0, 0), (3.2e-3, 1), (0.3e-3, 0), (0.4e-3, 1)]])
+    assert flip_point(x, d) == pytest.approx(-0.35e-3, abs=1e-12)
+
+
+def test_flip_point_contradiction_fails():
+    with pytest.raises(MeasError):
+        flip_point([0.0, 1e-3], [0, 1])                 # a 1 above a 0
+
+
+def test_cli_mode1(tmp_path, run_meas):
+    write_case(tmp_path)
+    rc, out, err = run_meas("spread")
+    assert rc == 0, err
+    f = figures(out)
+    assert set(f) == {"residual_mv", "base1_mv", "vcal1_mv", "code1"}
+    assert f["residual_mv"] == pytest.approx(0.35, abs=1e-9)
+    assert f["base1_mv"] == pytest.approx(3.2, abs=1e-9)
+    assert f["vcal1_mv"] == pytest.approx(-0.7, abs=1e-9)
+    assert f["code1"] == 17
+
+
+def test_cli_mode0(tmp_path, run_meas):
+    below = [(x - 1e-3, d) for x, d in PROBES]          # flip 1 mV lower
+    write_case(tmp_path, probes=below, levels=LEVELS0)
+    rc, out, err = run_meas("spread")
+    assert rc == 0, err
+    f = figures(out)
+    assert set(f) == {"trip0_mv", "resid0_mv", "vref0_mv", "shp_vcal0_mv", "code0"}
+    assert f["trip0_mv"] == pytest.approx(461.5 - 0.65, abs=1e-9)
+    assert f["resid0_mv"] == pytest.approx(-0.65, abs=1e-9)
+    assert f["vref0_mv"] == pytest.approx(462.5, abs=1e-9)
+    assert f["shp_vcal0_mv"] == pytest.approx(3.9, abs=1e-9)
+    assert f["code0"] == 12
+
+
+@pytest.mark.parametrize("name", ["spread.dat", "spread.lvl"])
+def test_missing_file_fails(tmp_path, run_meas, name):
+    write_case(tmp_path)
+    (tmp_path / name).unlink()
+    assert_fails(run_meas("spread"))
+
+
+@pytest.mark.parametrize("levels", [
+    "mode 1 centre 450.0 shp 453.2 vcal 449.3 vref 454.3 vbl 450.0\n",            # no code
+    "centre 450.0 shp 453.2 vcal 449.3 vref 454.3 vbl 450.0 code 17\n",           # no mode
+    "mode 2 centre 450.0 shp 453.2 vcal 449.3 vref 454.3 vbl 450.0 code 17\n",    # no such mode
+    "mode 1 centre 450.0 shp 453.2 vcal x vref 454.3 vbl 450.0 code 17\n",        # garbled
+    "mode 1 centre 450.0 shp 453.2 vcal 449.3 vref 454.3 vbl 450.0 code 17.5\n",  # not a code
+    "mode 1 centre 450.0 shp 453.2 shp 449.3 vref 454.3 vbl 450.0 code 17\n",     # repeated
+    LEVELS1 + LEVELS1,                                                            # two lines
+])
+def test_garbled_levels_fail(tmp_path, run_meas, levels):
+    write_case(tmp_path, levels=levels)
+    assert_fails(run_meas("spread"))
+
+
+def test_garbled_probes_fail(tmp_path, run_meas):
+    write_case(tmp_path)
+    (tmp_path / "spread.dat").write_text("0.0 1\n3.2e-3 nan\n")
+    assert_fails(run_meas("spread"))
+
+
+# ---- spread over the draws -------------------------------------------------
+
+def test_spread_known():
+    # sigma of (1, 3) is sqrt(2); at 20 mV/fC one mV is 312.075 e-
+    sigma, worst, sigma_e, worst_e = spread_figures([1.0, 3.0], 20.0, centred=False)
+    assert sigma == pytest.approx(2 ** 0.5)
+    assert worst == 3.0
+    assert sigma_e == pytest.approx(2 ** 0.5 * 312.075)
+    assert worst_e == pytest.approx(3.0 * 312.075)
+
+
+@pytest.mark.parametrize("values", [[0.5, -1.5, 0.2], [0.2, -1.5, 0.5]])
+def test_spread_worst_keeps_sign_in_both_orders(values):
+    assert spread_figures(values, 20.0, centred=False)[1] == -1.5
+
+
+@pytest.mark.parametrize("values", [[450.0, 470.0, 452.0], [452.0, 470.0, 450.0]])
+def test_spread_centred_worst(values):
+    # mean 457.333: the worst is 470 - mean, not 470
+    sigma, worst, _, _ = spread_figures(values, 20.0, centred=True)
+    assert worst == pytest.approx(470.0 - 1372.0 / 3)
+    assert sigma == pytest.approx(float(np.std(values, ddof=1)))
+
+
+@pytest.mark.parametrize("values,gain", [([1.0], 20.0), ([1.0, float("nan")], 20.0),
+                                         ([1.0, 2.0], 0.0), ([1.0, 2.0], -20.0)])
+def test_spread_bad_input_fails(values, gain):
+    with pytest.raises(MeasError):
+        spread_figures(values, gain, centred=False)

@@ -290,3 +290,17 @@ Each failure met while designing: symptom, cause, fix.
   gated by CAL_DONE alone. Fix: an arm flag, set by the first decision below
   threshold after CAL_DONE, gates HIT; the channel bench keeps the pulse and
   holds settle_hits to 0, and its frames start at 8.5 us, after the tail.
+
+## Matrix mode (MODE, VBL)
+
+- Mode 0 of the spread bench never calibrated. Symptom: after mode 1, the
+  second transient of the same run (mode 0, after `reset`) kept TRIM at 0 and
+  found no flip point; ngspice warned "mismatched XSPICE/co-simulator input
+  counts: 3/0" for the controller. Cause: `reset` does not rebuild the d_cosim
+  instance, so the controller no longer ran. Fix: one mode a run, MODE from the
+  deck parameter `mode`; the mode-0 rows read the same draws through
+  `at = {mode = 0}` (same seeds).
+- Spread bench twice as slow as the channel bench per microsecond. Symptom: a
+  mode took 2.5 minutes for 1.6 us. Cause: `tran 0.5n` caps the time step at
+  0.5 ns through the quiet stretches. Fix: `tran 1n`, as the channel bench; the
+  flip points of two draws came out the same to 0.1 mV.
