@@ -154,13 +154,11 @@ model-records: extract
 	  doc/model_offset.md doc/plots/model_offset.png $(MODEL_PARAMS)
 	$(PYTHON) scripts/model_calibration.py doc/model_calibration.md doc/plots/model_calibration.png $(MODEL_PARAMS)
 
-# threshold spread of the model in both modes, after a whole make test: the
-# sigmas of the drawn levels come from the rows of SPREAD_VALUES that print
-# the spread and offset figures
-SPREAD_VALUES ?= build/signoff/pace_tally/spec/values.csv
-
+# threshold spread of the model in both modes, after make spread-record:
+# the sigmas of the drawn levels come from its 20 draws, the discriminator's
+# from the offset rows of the last whole run
 .PHONY: model-spread
 model-spread: extract
 	signoff sim signoff/pace_tally.toml model --corner tt,slow,fast -j 3 --out build/model_records
-	$(PYTHON) scripts/model_spread.py $(SPREAD_VALUES) signoff/pace_tally.toml \
+	$(PYTHON) scripts/model_spread.py build/spread/spec/spread $(SIGNOFF_SPEC)/values.csv \
 	  doc/model_spread.md doc/plots/model_spread.png $(MODEL_PARAMS)

@@ -29,7 +29,8 @@ import sys
 
 import numpy as np
 
-from meas import MeasError, data_dir, read_table, run
+from meas import E_CHARGE, MeasError, data_dir, read_table, run
+from meas.datasheet import figure, read_figures
 from meas.trip import trip_point
 
 LEVEL_KEYS = ("mode", "centre", "shp", "vcal", "vref", "vbl", "code")
@@ -103,7 +104,19 @@ def mode0_figures(flip_v, lv):
 # ==========================================================================
 # spread over the draws
 # ==========================================================================
-ELECTRONS_PER_FC = 6241.5
+ELECTRONS_PER_FC = 1e-15 / E_CHARGE
+DRAWS = 20
+RUN_FOLDER = {1: "{corner}_sample_{n}", 0: "{corner}_mode_0_sample_{n}"}
+
+
+def bench_draws(folder, corner, mode, name, count=DRAWS):
+    """Figure NAME of every draw of one mode at CORNER, from the post.log
+    of each run of the spread bench under FOLDER (draws 1 to COUNT)."""
+    values = []
+    for n in range(1, count + 1):
+        log = os.path.join(folder, RUN_FOLDER[mode].format(corner=corner, n=n), "post.log")
+        values.append(figure(read_figures(log), name, log))
+    return np.array(values)
 
 
 def spread_figures(values_mv, gain_mv_fc, centred):

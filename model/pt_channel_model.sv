@@ -7,7 +7,9 @@
 module pt_channel_model (
     input  logic       clk,
     input  logic       en,
-    input  real        vth_mv,     // threshold above the shaper baseline
+    input  logic       mode,       // 0: specification's channel, 1: matrix
+    input  real        vbl_mv,     // baseline reference of the chip, mode 1
+    input  real        vth_mv,     // threshold above nominal VREF (mode 0) or VBL (mode 1)
     output logic       hit,
     output logic       cal_done,
     output logic       cal,
@@ -17,19 +19,34 @@ module pt_channel_model (
 );
 
     // ---- parameters of the corner ----
+    // The fitted baseline is the nominal resting level, taken as VREF.
     real gain_mv_fc, peaking_ns, baseline_mv, enc_e;
+
+    // ---- resting levels of one channel ----
+    // Offsets of one mismatch draw, all zero for the nominal channel
+    real vref_offset_mv     = 0.0;   // VREF - nominal VREF
+    real shp_vcal_offset_mv = 0.0;   // resting shaper output - VCAL, mode 0
+    real base_offset_mv     = 0.0;   // resting shaper output - VBL, mode 1
+
+    real vref_mv, rest_mv, reference_mv;
+
+    assign vref_mv      = baseline_mv + vref_offset_mv;
+    assign rest_mv      = mode ? vbl_mv + base_offset_mv : vref_mv + shp_vcal_offset_mv;
+    assign reference_mv = mode ? vbl_mv : baseline_mv;
 
     pt_frontend_model u_frontend (
         .gain_mv_fc  (gain_mv_fc),
         .peaking_ns  (peaking_ns),
-        .baseline_mv (baseline_mv),
+        .baseline_mv (rest_mv),
         .enc_e       (enc_e),
         .shp_mv      (shp_mv)
     );
 
     pt_disc_model u_disc (
         .shp_mv (shp_mv),
-        .vth_mv (baseline_mv + vth_mv),
+        .vth_mv (reference_mv + vth_mv),
+        .vbl_mv (vbl_mv),
+        .mode   (mode),
         .cal    (cal),
         .trim   (trim),
         .comp   (comp)
@@ -57,6 +74,12 @@ module pt_channel_model (
 
     task automatic set_offset(input real mv);
         u_disc.offset_mv = mv;
+    endtask
+
+    task automatic set_levels(input real vref_offset, input real shp_vcal_offset, input real base_offset);
+        vref_offset_mv     = vref_offset;
+        shp_vcal_offset_mv = shp_vcal_offset;
+        base_offset_mv     = base_offset;
     endtask
 
     // ---- parameter file (+model_params=FILE) ----

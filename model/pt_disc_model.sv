@@ -7,7 +7,9 @@
 module pt_disc_model (
     input  real        shp_mv,
     input  real        vth_mv,
-    input  logic       cal,        // inputs on VCAL, half-step cell on
+    input  real        vbl_mv,
+    input  logic       mode,       // 0: specification's channel, 1: matrix
+    input  logic       cal,        // calibration inputs, half-step cell on
     input  logic [4:0] trim,
     output logic       comp
 );
@@ -32,10 +34,12 @@ module pt_disc_model (
     endfunction
 
     // ---- decision on the clock rise ----
-    // With CAL on, both preamplifier inputs sit on VCAL: the input is zero.
+    // With CAL on, mode 0 puts both preamplifier inputs on VCAL, so the
+    // input is zero; mode 1 leaves INP on the live shaper output and puts
+    // INN on VBL, so the shaper's noise reaches the votes.
     task automatic decide();
         real vin;
-        vin = cal ? 0.0 : shp_mv - vth_mv;
+        vin = cal ? (mode ? shp_mv - vbl_mv : 0.0) : shp_mv - vth_mv;
         comp <= #(t_dec_ns) (vin > trip_point_mv(trim, cal));
     endtask
 

@@ -20,24 +20,14 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas import MeasError  # noqa: E402
-from meas.datasheet import corner_values, figure, read_figures, replace_block  # noqa: E402
-from meas.spread import ELECTRONS_PER_FC, spread_figures  # noqa: E402
+from meas.datasheet import corner_values, replace_block  # noqa: E402
+from meas.spread import DRAWS, ELECTRONS_PER_FC, bench_draws, spread_figures  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
-DRAWS = 20
-MODES = {1: ("{corner}_sample_{n}", "residual_mv"), 0: ("{corner}_mode_0_sample_{n}", "trip0_mv")}
+FLIP = {1: "residual_mv", 0: "trip0_mv"}
 COMMAND = ("signoff sim signoff/pace_tally.toml spread --corner tt,slow,fast -j 8 --out build/spread\n"
            "python3 scripts/spread_record.py build/spread/spec/spread build/signoff/pace_tally/spec/values.csv "
            "doc/threshold_spread.md doc/datasheet.md doc/plots/threshold_spread.png")
-
-
-def draws(folder, corner, mode):
-    pattern, name = MODES[mode]
-    values = []
-    for n in range(1, DRAWS + 1):
-        log = os.path.join(folder, pattern.format(corner=corner, n=n), "post.log")
-        values.append(figure(read_figures(log), name, log))
-    return np.array(values)
 
 
 def gain(values_csv, corner):
@@ -52,7 +42,7 @@ def main(folder, values_csv, out_md, datasheet, out_png):
     for corner in CORNERS:
         gains[corner] = gain(values_csv, corner)
         for mode in (0, 1):
-            v = draws(folder, corner, mode)
+            v = bench_draws(folder, corner, mode, FLIP[mode])
             data[corner, mode] = v
             rows.append((corner, mode) + spread_figures(v, gains[corner], centred=(mode == 0)))
 

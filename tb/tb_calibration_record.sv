@@ -31,7 +31,7 @@ module tb_calibration_record;
     logic [4:0] trim;
     real        shp_mv;
 
-    pt_channel_model u_ch (.clk, .en, .vth_mv, .hit, .cal_done, .cal, .trim, .comp, .shp_mv);
+    pt_channel_model u_ch (.clk, .en, .mode (1'b0), .vbl_mv (0.0), .vth_mv, .hit, .cal_done, .cal, .trim, .comp, .shp_mv);
 
     always #(TCLK_NS / 2.0) clk = ~clk;
 

@@ -30,6 +30,8 @@ module tb_model_figures;
     pt_channel_model dut (
         .clk      (clk),
         .en       (en),
+        .mode     (1'b0),
+        .vbl_mv   (0.0),
         .vth_mv   (vth_mv),
         .hit      (hit),
         .cal_done (cal_done),

@@ -8,7 +8,7 @@ import pytest
 
 from conftest import assert_fails, figures
 from meas import MeasError
-from meas.spread import flip_point, spread_figures
+from meas.spread import ELECTRONS_PER_FC, bench_draws, flip_point, spread_figures
 
 # A bisection of VTH - centre around a flip point of +0.35 mV, as run:
 # highest 1 at +0.3 mV, lowest 0 at +0.4 mV.
@@ -103,8 +103,8 @@ def test_spread_known():
     sigma, worst, sigma_e, worst_e = spread_figures([1.0, 3.0], 20.0, centred=False)
     assert sigma == pytest.approx(2 ** 0.5)
     assert worst == 3.0
-    assert sigma_e == pytest.approx(2 ** 0.5 * 312.075)
-    assert worst_e == pytest.approx(3.0 * 312.075)
+    assert sigma_e == pytest.approx(2 ** 0.5 * 312.075, rel=1e-5)
+    assert worst_e == pytest.approx(3.0 * 312.075, rel=1e-5)
 
 
 @pytest.mark.parametrize("values", [[0.5, -1.5, 0.2], [0.2, -1.5, 0.5]])
@@ -125,3 +125,35 @@ def test_spread_centred_worst(values):
 def test_spread_bad_input_fails(values, gain):
     with pytest.raises(MeasError):
         spread_figures(values, gain, centred=False)
+
+
+# ---- draws of a spread run ---------------------------------------------------
+
+def write_run(folder, values, mode=1, name="residual_mv", corner="tt"):
+    pattern = "{c}_sample_{n}" if mode == 1 else "{c}_mode_0_sample_{n}"
+    for n, v in enumerate(values, 1):
+        run = folder / pattern.format(c=corner, n=n)
+        run.mkdir()
+        (run / "post.log").write_text(f"{name} = {v}\ncode1 = 17\n")
+
+
+def test_bench_draws_in_order(tmp_path):
+    write_run(tmp_path, [0.5, -1.25, 0.0])
+    write_run(tmp_path, [452.0, 461.0, 449.5], mode=0, name="trip0_mv")
+    assert list(bench_draws(str(tmp_path), "tt", 1, "residual_mv", count=3)) == [0.5, -1.25, 0.0]
+    assert list(bench_draws(str(tmp_path), "tt", 0, "trip0_mv", count=3)) == [452.0, 461.0, 449.5]
+
+
+@pytest.mark.parametrize("count,name,corner", [(4, "residual_mv", "tt"),      # a draw missing
+                                               (3, "base1_mv", "tt"),         # no such figure
+                                               (3, "residual_mv", "slow")])   # no such corner
+def test_bench_draws_missing_fails(tmp_path, count, name, corner):
+    write_run(tmp_path, [0.5, -1.25, 0.0])
+    with pytest.raises(MeasError):
+        bench_draws(str(tmp_path), corner, 1, name, count=count)
+
+
+def test_bench_draws_garbled_fails(tmp_path):
+    write_run(tmp_path, [0.5, "x", 0.0])
+    with pytest.raises(MeasError):
+        bench_draws(str(tmp_path), "tt", 1, "residual_mv", count=3)
