@@ -2,10 +2,11 @@ Design review record
 ====================
 
 The table holds every failing case found by the reviews of the plan (R1 to
-R10), of the landed channel (R11 to R17) and of the plan's power-up sequence
-(S1), with the fix and the test or run that covers it. Rows are the ones of
-``signoff/pace_tally.toml`` unless a configuration is named. Open items stand
-in ``signoff/pending``.
+R10), of the landed channel (R11 to R17), of the signed-off channel (R18 to
+R31) and of the plan's power-up sequence (S1), with the fix and the test or
+run that covers it. Rows are the ones of ``signoff/pace_tally.toml`` unless a
+configuration is named. An item marked open has no fix yet, and the piece of
+work that will bring it is named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +107,73 @@ in ``signoff/pending``.
      - medium
      - pin rule: EN rises 1.5 ms or more after VDD and IREF are valid
      - own rows vref_powerup and baseline_powerup (powerup bench)
+   * - R18
+     - the self-trim leaves the threshold spread between channels at the baseline's spread, about 9 mV rms (VREF's own mismatch), against a VTH common to every channel
+     - high
+     - matrix mode (MODE = 1): the VCAL buffer follows a baseline reference VBL common to the chip, and during CAL the discriminator compares the live shaper output with VBL, so the trim takes up the shaper's and buffer's offsets with its own; mode 0 stays the specification's channel
+     - own rows spread_residual and spread_residual_sigma (spread bench, 20 draws of the whole front end, every corner), spread_baseline, spread_trip0_sigma (mode 0, stretch); vbl_vcal with fault vbl_select_stuck; matrix_* rows (channel bench in mode 1); make spread-record (doc/threshold_spread.md); make model-spread (doc/model_spread.md)
+   * - R19
+     - the discriminator remembers its last decision, about 1.5 mV at the input at slow, extracted
+     - high
+     - open: discriminator revision B
+     - decision row (2.95 ns at slow against 3 ns) until then
+   * - R20
+     - the kick on VTH is not measured and leaves about 0.3 mV at the next decision
+     - medium
+     - open: discriminator revision B
+     - none yet
+   * - R21
+     - the trim step error triples on the extracted core (0.13 step at slow, 0.17 at ss with bcs passives)
+     - medium
+     - open: discriminator revision B
+     - trim_dnl row and its crossing row (within 0.2 step) until then
+   * - R22
+     - pt_disc is drawn at 5.7 times the planned area
+     - low
+     - open: discriminator revision B (redraw within 2,500 um2); the matrix-mode switches added 90 um2 (9,190 um2)
+     - pt_disc.area_um2, printed by signoff/pt_disc.toml
+   * - R23
+     - the two layout-rule rows of pt_disc waited as 'tool:' rows
+     - medium
+     - the rules bench (layout/rules.py) is a no-corner command bench of the main configuration, with rows lu_b and wide_metal_space; both 'tool:' rows are gone from signoff/pending
+     - rows lu_b and wide_metal_space (signoff/pace_tally.toml)
+   * - R24
+     - the ENC row leaves out the flicker below 1 kHz that the bias tree sends into VREF
+     - medium
+     - open: baseline holder and test pulse (ENC from 1 Hz, flicker removed at its source)
+     - none yet
+   * - R25
+     - detector leakage rails the CSA (-1 nA) or lifts the baseline 13 mV per nA
+     - high
+     - open: baseline holder and test pulse
+     - none yet
+   * - R26
+     - supply rejection has no figure
+     - low
+     - open: baseline holder and test pulse (supply transfer in the datasheet)
+     - none yet
+   * - R27
+     - a leakage loop that holds the CSA output's mean treats the signal's mean as leakage
+     - high
+     - open: baseline holder and test pulse (holder frozen above threshold, or sign-limited)
+     - none yet
+   * - R28
+     - the planned leakage loop's only damping is Rf, which is one-sided
+     - high
+     - open: baseline holder and test pulse (the holder's own damping)
+     - none yet
+   * - R29
+     - the revision-B options ignore the preamplifier's gain-bandwidth and the DAC replica
+     - medium
+     - open: discriminator revision B
+     - none yet
+   * - R30
+     - ENC within 150 e- at every corner cannot close within 500 uA
+     - medium
+     - open: baseline holder and test pulse (a fast-corner ENC budget; 150 e- stays the stretch row enc_stretch)
+     - enc_stretch row, printed
+   * - R31
+     - MIM capacitors over the front end couple the supply and signals into IN
+     - medium
+     - open: the drawn front end (pt_bias, pt_csa, pt_shaper drawn, with shielding under every capacitor over IN)
+     - none yet

@@ -115,6 +115,19 @@ def histogram(values, width, top):
     return edges, np.append(counts, np.count_nonzero(values >= edges[-1]))
 
 
+def histogram_rows(columns, width, top):
+    """Markdown rows of the histograms of COLUMNS ({name: values}), one
+    column a name, in bins as histogram()."""
+    counts = {}
+    for name, values in columns.items():
+        edges, counts[name] = histogram(values, width, top)
+    rows = []
+    for k in range(len(edges)):
+        label = f"{edges[k]:.2f} to {edges[k + 1]:.2f}" if k + 1 < len(edges) else f"{edges[k]:.2f} or more"
+        rows.append(f"| {label} | " + " | ".join(str(counts[c][k]) for c in columns) + " |")
+    return rows
+
+
 def offset_figures(offsets, codes, cycles, trips, limit_mv, cal_limit):
     """Figures of one corner's record: mean, 99th percentile and worst of
     |trimmed offset|, draws above the limit, draws outside the trim range,

@@ -17,10 +17,10 @@ class BenchError(Exception):
     """A bench that cannot run or did not finish: the record must fail."""
 
 
-def source_lines(command):
+def source_lines(command, target="model-records"):
     """Lines of a record saying where its parameters and figures come from."""
     return [
-        "The parameter files come from the model bench, run as in `make model-records`",
+        f"The parameter files come from the model bench, run as in `make {target}`",
         "(`signoff sim signoff/pace_tally.toml model --corner tt,slow,fast --out build/model_records`),",
         "and the record from the following command.",
         "",

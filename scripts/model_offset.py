@@ -110,12 +110,7 @@ def write_record(out_md, values_csv, results, command):
               "doc/plots/model_offset.png.", "",
               "| \\|trimmed offset\\|, mV | " + " | ".join(results) + " |",
               "|---|" + "---|" * len(results)]
-    counts = {}
-    for corner, r in results.items():
-        edges, counts[corner] = records.histogram(r["magnitude"], BIN_MV, TOP_MV)
-    for k in range(len(edges)):
-        label = f"{edges[k]:.2f} to {edges[k + 1]:.2f}" if k + 1 < len(edges) else f"{edges[k]:.2f} or more"
-        lines.append(f"| {label} | " + " | ".join(str(counts[c][k]) for c in results) + " |")
+    lines += records.histogram_rows({c: r["magnitude"] for c, r in results.items()}, BIN_MV, TOP_MV)
 
     lines += ["", "## 4. Failures", ""]
     total = sum(len(r["failures"]) for r in results.values())

@@ -26,7 +26,8 @@ from meas import records  # noqa: E402
 from meas import model_spread as spread  # noqa: E402
 from meas.spread import bench_draws  # noqa: E402
 from meas.model import format_parameters  # noqa: E402
-from scripts.model_bench import ROOT, BenchError, compile_bench, parse_corners, run_bench  # noqa: E402
+from scripts.model_bench import (ROOT, BenchError, compile_bench, parse_corners,  # noqa: E402
+                                 run_bench, source_lines)
 
 DRAWS      = 1000
 VBL_MV     = 450.0
@@ -171,14 +172,7 @@ def write_record(out_md, spread_run, values_csv, results, command):
         "corner's gain, 1 fC being 6,241.5 e-. Sigma is taken about the mean of the draws, and the",
         "worst draw is the one of largest magnitude.",
         "",
-        "The parameter files come from the model bench, run as in `make model-spread`",
-        "(`signoff sim signoff/pace_tally.toml model --corner tt,slow,fast --out build/model_records`),",
-        "and the record from the following command.",
-        "",
-        "```",
-        command,
-        "```",
-        "",
+        *source_lines(command, "model-spread"),
         "## 2. Results",
         "",
         f"The table gives the threshold spread at each corner. The mode 1 limits are {LIMIT_MV:g} mV on",
@@ -201,12 +195,8 @@ def write_record(out_md, spread_run, values_csv, results, command):
               "Both modes are drawn in doc/plots/model_spread.png.", "",
               "| \\|flip point - VBL\\|, mV | " + " | ".join(results) + " |",
               "|---|" + "---|" * len(results)]
-    counts = {}
-    for corner, r in results.items():
-        edges, counts[corner] = records.histogram(np.abs(r["flips"]["mode1"]), BIN_MV, TOP_MV)
-    for k in range(len(edges)):
-        label = f"{edges[k]:.2f} to {edges[k + 1]:.2f}" if k + 1 < len(edges) else f"{edges[k]:.2f} or more"
-        lines.append(f"| {label} | " + " | ".join(str(counts[c][k]) for c in results) + " |")
+    lines += records.histogram_rows({c: np.abs(r["flips"]["mode1"]) for c, r in results.items()},
+                                    BIN_MV, TOP_MV)
 
     lines += ["", "## 4. Failures", ""]
     total = sum(len(r["failures"]) for r in results.values())

@@ -79,7 +79,7 @@ def read_values(path):
                     value = float(r["value"])
                 except (TypeError, ValueError):
                     raise TableError(f"{path}:{n}: value {r['value']!r} is not a number")
-                corner = r["where"].split()[0]
+                corner = re.split(r"[ ,]", r["where"])[0]
                 values.setdefault(r["row"], {}).setdefault(corner, []).append(value)
                 netlists[r["row"]] = r["netlist"]
     except OSError as e:

@@ -229,3 +229,8 @@ def test_phase_record_bad(tmp_path, text):
 def test_phase_record_missing(tmp_path):
     with pytest.raises(MeasError):
         records.read_phase_record(str(tmp_path / "none.txt"))
+
+
+def test_histogram_rows_columns_in_order():
+    rows = records.histogram_rows({"tt": [0.1, 0.6, 3.0], "slow": [0.2, 0.3]}, 0.5, 1.0)
+    assert rows == ["| 0.00 to 0.50 | 1 | 2 |", "| 0.50 to 1.00 | 1 | 0 |", "| 1.00 or more | 1 | 0 |"]

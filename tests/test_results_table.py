@@ -47,6 +47,15 @@ def test_values_per_corner_and_sample(tmp_path):
     assert netlists == {"offset": "schematic"}
 
 
+def test_sigma_and_condition_places(tmp_path):
+    write_csv(tmp_path / "v.csv", ['spread_sigma,"slow, sigma of 20 samples",0.61,mV,schematic',
+                                   'trip0_sigma,"tt mode=0, sigma of 20 samples",8.2,mV,schematic',
+                                   "matrix_missed,fast mode=1,0,frames,schematic"])
+    values, _ = rt.read_values(tmp_path / "v.csv")
+    assert values == {"spread_sigma": {"slow": [0.61]}, "trip0_sigma": {"tt": [8.2]},
+                      "matrix_missed": {"fast": [0.0]}}
+
+
 def test_missing_values_fail(tmp_path):
     with pytest.raises(rt.TableError):
         rt.read_values(tmp_path / "none.csv")

@@ -10,17 +10,27 @@ the threshold VTH at every rise of the 40 MHz clock; HIT is 1 in the clock cycle
 after each decision that found the pulse above VTH. The discriminator core
 (pt_disc) is drawn and simulated extracted; the rest is schematic.
 
+A static pin MODE chooses between the specification's channel (mode 0, the
+baseline on the channel's own reference VREF) and matrix mode (mode 1), in
+which the baseline of every channel of a chip sits on one reference VBL and
+the calibration trims the whole threshold against it. Over 20 mismatch draws
+of the whole front end, matrix mode brings the threshold spread that a common
+VTH sees from about 9 mV rms to below 1 mV rms (section "Results" and
+doc/threshold_spread.md).
+
 ```
-           IREF (5 uA)
+      IREF (5 uA), VBL, MODE
               |
           +---v----+  IB_CSA, IB_SH, IB_PRE, VREF (filtered), VCAL, VGF, IRD
           |pt_bias |-----------------------------------------------+
-          +--------+                                               |
+          +--------+  VCAL follows IREF x R (mode 0) or VBL (mode 1)|
  DET      +--------+  CSA   +-----------+  SHP   +---------------+   |
  ---+---->| pt_csa |------->| pt_shaper |------->|    pt_disc    |<--+
     |     | Cf, Rf |        | CR-RC, PZ |   VTH->| preamp, latch |<-- IREF, IRD
   1 pF    +--------+        +-----------+        | 5-bit DAC     |    (trim reference)
- detector                                 CK,CAL,| DOUT   drawn  |
+ detector                                 VBL,   | switches: VCAL|
+                                          MODE ->| (0), VBL (1)  |
+                                          CK,CAL,| DOUT   drawn  |
                                           TRIM-->+-------+-------+
                                                          | comp
                           CLK (40 MHz), EN ---->+--------v-------+
@@ -93,12 +103,12 @@ controller's rows come from Icarus (RTL) and from the routed layout.
 The crossings at ss with bcs passives and ff with wcs passives stand in the
 slow and fast columns of their rows. The other crossings are recorded by
 `make crossings` in doc/crossings.md, and doc/extracted.md compares the
-extracted figures with the all-schematic ones. The rows lu_b and
-wide_metal_space are counted by `make rules` (layout/rules.py, 0 and 0), which
-`make test` runs, because signoff refuses their command bench (see
-signoff/pending). doc/datasheet.md gives the characteristics as a datasheet,
-with the noise contributions, the threshold range, the main curves and the
-area.
+extracted figures with the all-schematic ones. Rows whose figure starts with
+"Mode 1" hold the channel in matrix mode; every other row holds it in mode 0.
+The rows lu_b and wide_metal_space count the drawn geometry of pt_disc
+(layout/rules.py) at no corner. doc/datasheet.md gives the characteristics as
+a datasheet, with the noise contributions, the threshold range, the threshold
+spread of both modes, the main curves and the area.
 
 ## Set-up
 
@@ -115,11 +125,9 @@ need ngspice 45 (with d_cosim), Icarus Verilog, KLayout, Magic and Netgen,
 OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2),
 the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the sign-off command
 this project is judged by. `signoff run` ends with its verdict on the last
-line, and only **SIGNOFF PASS** is signed off. Today
-`signoff/pace_tally.toml` and `signoff/crossings.toml` end SIGNOFF PASS, and
-`signoff/pt_disc.toml` ends SIGNOFF OPEN: its two own layout-rule rows stand in
-`signoff/pending` because signoff refuses their command bench, and `make
-rules` holds their counts at 0 instead.
+line, and only **SIGNOFF PASS** is signed off. Today all three configurations
+(`signoff/pace_tally.toml`, `signoff/pt_disc.toml` and
+`signoff/crossings.toml`) end SIGNOFF PASS, and `signoff/pending` is empty.
 
 CI takes 34 to 36 minutes on 8 cores, above its 30-minute aim. The model bench
 at the slow corner takes 8 minutes, because the trim probes there keep three
@@ -136,6 +144,8 @@ Records too long for CI are make targets whose results are committed in doc/:
 | `make compare-extracted` | schematic against extracted pt_disc, after `make test` (doc/extracted_table.md, explained in doc/extracted.md) |
 | `make model-linearity` | peak from 0.25 to 10 fC, transistors against the model (doc/model_linearity.md) |
 | `make model-records` | trimmed offset over 1,000 draws and calibration with a pulse at every cycle, on the model (doc/model_offset.md, doc/model_calibration.md) |
+| `make spread-record` | threshold spread of both modes over 20 draws at every corner, after `make test` (doc/threshold_spread.md, the datasheet's table and plot) |
+| `make model-spread` | threshold spread of both modes over 1,000 draws on the model, with the noise during the votes, after `make spread-record` (doc/model_spread.md) |
 | `make datasheet` | threshold range, decision time against overdrive, noise contributions, area and plots, after `make test` (doc/datasheet.md) |
 
 ## Pins and use
@@ -151,10 +161,15 @@ Records too long for CI are make targets whose results are committed in doc/:
 | HIT | out | 1 in the cycle after each decision that found the shaper output above VTH; armed by the first decision below VTH after CAL_DONE |
 | CAL_DONE | out | 1 once the trim code is found, about 40 clock cycles after EN |
 | TRIM4..0 | out | the trim code found (16 is mid-scale, about 2.1 mV at the shaper output a step) |
+| MODE | in | static: 0 = the specification's channel, 1 = matrix mode. Change it only while EN is low, and let EN rise 1.5 ms or more later |
+| VBL | in | mode 1: baseline reference common to every channel, 0.42 to 0.48 V; set VTH = VBL + the wanted charge times ~20 mV/fC. Mode 0: tie to VSS or hold within 0.42 to 0.48 V |
 
-Each rise of EN recalibrates. Keep the detector quiet during the 40 cycles of a
-calibration if the best trim is wanted; a 10 fC pulse during the MSB decision
-moves the code by at most one step (channel bench). A pulse still in progress
+Each rise of EN recalibrates. In mode 0, keep the detector quiet during the 40
+cycles of a calibration if the best trim is wanted; a 10 fC pulse during the
+MSB decision moves the code by at most one step (channel bench). In mode 1 the
+detector must be quiet during calibration: the discriminator then compares the
+live shaper output with VBL, so a pulse is a wrong vote (the channel bench in
+mode 1 prints the code error of a 10 fC pulse on the MSB decisions). A pulse still in progress
 when CAL_DONE rises gives no HIT, because HIT is armed only by the first
 decision below VTH after CAL_DONE (channel bench, settle_hits).
 
@@ -169,7 +184,7 @@ decision below VTH after CAL_DONE (channel bench, settle_hits).
 | `tb/` | SystemVerilog testbenches: the controller's self-checking bench, its reset test and the model's benches |
 | `flow/` | the controller's OpenROAD flow: design configuration, constraints and the script that runs and times it |
 | `benches/` | plain ngspice decks, one a testbench (doc/benches.md says what each writes) |
-| `meas/` | measurement code: peak and peaking time, ENC, trip point, trim steps and offset, frames and hits |
+| `meas/` | measurement code: peak and peaking time, ENC, trip point, trim steps and offset, frames and hits, threshold flip point and spread |
 | `signoff/` | the sign-off configurations (pace_tally, pt_disc, crossings), the locked limits and the pending list |
 | `scripts/` | plots and records (channel plot, trim curve, crossings table, extracted comparison) |
 | `tests/` | Python tests, tests/cases/ with inputs the project writes, tests/faults/ with the planted faults |

@@ -20,13 +20,16 @@ The table lists the files of each such testbench.
 | offset | `trip_untrimmed.dat`, `trip_trimmed.dat` | as for trim | untrimmed_mv, trimmed_mv (magnitudes) |
 | threshold | `trip_vthNNN.dat` for VTH 20 to 300 mV above VREF, `vref.dat` | trip files as for trim; `vref.dat`: VREF, VDD (V) | vref_v, trip_NNN_mv, drift_NNN_mv, drift_worst_mv |
 | frames | `frames.dat`, `frames.sched` | `wrdata frames.dat v(dout)`: t, v; schedule: a line `vdd V`, then one line per frame `frame t_start t_end expected` (expected 0 or 1) | errors |
-| channel | `channel.dat`, `channel.sched` | wrdata of hit, cal_done, en, trim4..trim0 (t, v pairs); schedule: `vdd V`, `period T`, one `en_rise T` per enable in order, then the frames as above | cal_done_cycles, missed_hits, false_hits, early_hits, settle_hits, code_quiet, code_disturbed (the deck itself prints idd_ua) |
+| channel | `channel.dat`, `channel.sched` | wrdata of hit, cal_done, en, trim4..trim0 (t, v pairs); schedule: `vdd V`, `period T`, `disturbed K` (the enable whose calibration takes the 10 fC pulse), one `en_rise T` per enable in order, then the frames as above | cal_done_cycles, missed_hits, false_hits, early_hits, settle_hits, code_quiet, code_disturbed, code_error (the deck itself prints idd_ua) |
+| spread | `spread.dat`, `spread.lvl` | probes as for trim, VTH - centre (V) and the decision; `spread.lvl`: one line `mode M centre C shp S vcal V vref R vbl B code N` (mV but mode and code) | mode 1: residual_mv, base1_mv, vcal1_mv, code1; mode 0: trip0_mv, resid0_mv, vref0_mv, shp_vcal0_mv, code0 |
 
-The loop benches (csa_loop, shaper_loop, vcal_loop, vgf_loop), decision and
-powerup write no files. Their decks print pm_deg and ugf_mhz, decision_ns, and
-vref_settle_us and base_settle_us themselves. shaper_loop also prints t_tau,
+The loop benches (csa_loop, shaper_loop, vcal_loop, vgf_loop), decision,
+powerup and vbl write no files. Their decks print pm_deg and ugf_mhz,
+decision_ns, vref_settle_us and base_settle_us, and vcal_err_mv, vref_err_mv
+and base_err_mv (the worst distance of VCAL, VREF and the resting shaper
+output from VBL in mode 1, over VBL 0.42, 0.45 and 0.48 V) themselves. shaper_loop also prints t_tau,
 the loop gain at 1/(2 pi tau). The channel deck also prints its own idd_ua,
-baseline, peak1 and q1_mv. The command bench rules (pt_disc.toml) runs
+baseline, peak1 and q1_mv. The command bench rules (pace_tally.toml, at no corner) runs
 `layout/rules.py` on the drawn GDS and prints lu_b_violations and
 wide_metal_violations.
 
@@ -67,20 +70,31 @@ The noise bench gives an estimate: ngspice has no periodic noise analysis, so
 the latch is held in reset (CK low) during `.noise`. KLU breaks `.noise`, so
 the default solver is kept there.
 
-The channel bench runs the whole channel with its controller in d_cosim. The
-sequence is given in the table below.
+The channel bench runs the whole channel with its controller in d_cosim, in
+mode 0 (the locked rows) and, through its parameter `mode`, in mode 1 (the
+matrix_* rows). VBL is 0.45 V through 10 kOhm in both. The sequence is given
+in the table below.
 
-| time | event |
-|---|---|
-| 1.0 us | 1 fC pulse with EN low; the baseline and the 1 fC peak set the threshold at 2.4 us |
-| 2.6 us | 10 fC pulse with EN low, no hit allowed |
-| 4.0 us | EN rises, quiet calibration (code_quiet) |
-| 5.5 us | EN falls; at 6.0 us it rises again, with a 10 fC pulse that peaks during the MSB comparisons (code_disturbed) |
-| 6.6 us | 10 fC pulse about 400 ns before the second CAL_DONE, about 190 mV above the baseline when CAL_DONE rises at typical (settle_hits) |
-| 8.5 us | eight 1 us frames: 2 fC, 2 fC, 0, 0, 2 fC, 0, 2 fC, 0 |
+| time | mode 0 | mode 1 |
+|---|---|---|
+| 1.0 us | 1 fC pulse with EN low; the baseline and the 1 fC peak are measured | as mode 0 |
+| 2.4 us | VTH set to the 1 fC peak | VTH set to VBL plus the 1 fC step (peak - baseline) |
+| 2.6 us | 10 fC pulse with EN low, no hit allowed | as mode 0 |
+| 4.0 us | EN rises, quiet calibration (code_quiet) | EN rises, with a 10 fC pulse at 4.1 us that peaks during the MSB comparisons (code_disturbed) |
+| 5.5 us | EN falls; at 6.0 us it rises again, with a 10 fC pulse at 6.1 us that peaks during the MSB comparisons (code_disturbed) | EN falls; at 6.0 us it rises again, quiet calibration (code_quiet) |
+| settle pulse | 10 fC at 6.6 us, about 400 ns before the second CAL_DONE | 10 fC at 6.92 us, after the last vote (CAL falls near 6.89 us) and before CAL_DONE |
+| frames | eight 1 us frames from 8.5 us: 2 fC, 2 fC, 0, 0, 2 fC, 0, 2 fC, 0 | the same from 8.82 us |
 
-The deck prints idd_ua, the mean supply current over two empty frames with
-the clock running.
+code_error is code_disturbed - code_quiet. The deck prints idd_ua, the mean
+supply current over frames 2 and 3 (empty) with the clock running.
+
+The spread bench holds the whole channel with a quiet detector, VTH and VBL
+each through 10 kOhm and 1 pF, and one mode a run (parameter `mode`; the mode-0
+rows run it with `at = {mode = 0}` on the same seeds). It starts from the
+operating point, raises EN at 43 ns and runs to the fourth clock rise after
+CAL_DONE, reading the code. It then finds the flip point of VTH by seven
+probes of three clock cycles over +-6.4 mV (0.1 mV) around VBL (mode 1) or the
+resting shaper output (mode 0).
 
 A frame holds a hit when the sampled output is above half the supply at any
 point inside it. The pulse, noise and loop benches hold each block with its

@@ -36,12 +36,12 @@ about 17 mV) follows the rppd sheet alone. It sets the trim step.
 The subcircuit lines below define every block's pin order.
 
 ```
-.subckt pt_bias    VDD VSS IREF IB_CSA IB_SH IB_PRE VREF VCAL VGF IRD
+.subckt pt_bias    VDD VSS IREF IB_CSA IB_SH IB_PRE VREF VCAL VGF IRD MODE VBL
 .subckt pt_csa     VDD VSS IN OUT VREF VGF IB
 .subckt pt_shaper  VDD VSS IN OUT VREF VGF IB
-.subckt pt_disc    VDD VSS INP VTH VCAL CK CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB_PRE DOUT DVP DVN
-.subckt pt_afe     VDD VSS DET IREF VTH CK CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DOUT
-.subckt pt_channel VDD VSS DET IREF VTH CLK EN HIT CAL_DONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt pt_disc    VDD VSS INP VTH VCAL CK CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB_PRE DOUT DVP DVN MODE VBL
+.subckt pt_afe     VDD VSS DET IREF VTH CK CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DOUT MODE VBL
+.subckt pt_channel VDD VSS DET IREF VTH CLK EN HIT CAL_DONE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MODE VBL
 ```
 
 pt_disc is one leaf in four files: `pt_disc.spice` (input switches and the
@@ -53,9 +53,10 @@ level above), `pt_disc_preamp.spice`, `pt_disc_latch.spice` and
 A positive charge (current into DET) steps the CSA output down by Q/Cf, and
 the shaper output rises above its baseline (about VREF). DOUT is 1 when INP is
 above VTH plus the offset at the CK rise, and the set-reset latch holds DOUT
-while the latch resets (CK low). With CAL = 1 both preamplifier inputs leave
-INP and VTH through matched switches and sit on VCAL, and the half-step unit is
-on. A larger TRIM code raises the trip point by about 2.1 mV a step at INP, with
+while the latch resets (CK low). With CAL = 1 and MODE = 0 both preamplifier
+inputs leave INP and VTH through matched switches and sit on VCAL. With CAL = 1
+and MODE = 1 the positive input stays on INP and the negative input leaves VTH
+for VBL. The half-step unit is on while CAL is 1 in both modes. A larger TRIM code raises the trip point by about 2.1 mV a step at INP, with
 code 16 at mid-scale. The half-step unit lowers the trip point by half a step
 during calibration, so the successive approximation ends on the code nearest
 zero. CK, CAL and TRIM are CMOS levels from kit standard cells, and DOUT drives
@@ -76,6 +77,10 @@ own and mirrors locally from it.
 A PMOS copy of the reference current drives an 81 kOhm rppd resistor, which
 sets the reference level of about 0.45 V. A unity-gain OTA (PMOS pair of
 2 x 15 uA, NMOS mirror, output capacitor xcb) buffers this level onto VCAL.
+In mode 1 two long NMOS switches at the OTA's input (pt_bias_select) take the
+input from VBL instead, so VCAL and VREF follow the chip's common baseline
+reference. The switches carry no DC current, and the OTA's own offset stays
+in VCAL - VBL (within 5 mV over VBL 0.42 to 0.48 V, vbl testbench).
 VCAL is the unfiltered, low-impedance copy of the reference and carries the
 charge of the discriminator's calibration switches.
 
@@ -121,6 +126,8 @@ The block has the following ports.
 | VCAL | out | buffered reference, about 0.45 V, for the calibration switches |
 | VREF | out | filtered reference for the CSA and shaper |
 | VGF | out | gate bias of Rf, Rpz and the VREF filter devices |
+| MODE | in | 0: the buffer follows IREF x R; 1: it follows VBL |
+| VBL | in | baseline reference common to the chip, used in mode 1 |
 
 ### 4.3 Reference levels
 
@@ -223,8 +230,11 @@ loop bench can open the loop between them.
 
 ### 7.1 Input switches
 
-Four matched NMOS switches (4/0.13 um) connect the preamplifier inputs to INP
-and VTH, or both to VCAL while CAL is 1. Each is about 6.6 kOhm at slow, so the
+Six matched NMOS switches (4/0.13 um), three on each preamplifier input,
+connect the inputs to INP and VTH, or both to VCAL while CAL is 1 in mode 0,
+or to INP and VBL while CAL is 1 in mode 1. Two NOR gates decode CAL and MODE
+into the select of each calibration pair, and the extra pair keeps the load of
+both inputs equal. Each is about 6.6 kOhm at slow, so the
 100 fF of the input pair settles within a nanosecond and recovers from the
 latch's kick. NMOS switches leak no well junction current into the inputs at
 85 C. Above about 0.6 V (a pulse top far above any threshold) a switch cuts off
