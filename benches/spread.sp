@@ -42,10 +42,9 @@ xl0  t0b   trim0    vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-* The d_cosim bridges make ngspice lower trtol to 1 for the whole circuit,
-* a 1.5 times slower run. They are digital, so the analog default of 7 is
-* kept.
-set xtrtol=7
+* trtol stays at the 1 that ngspice sets beside the d_cosim bridges: with the
+* analog default of 7, two draws of 20 at slow stopped during the probes with
+* "timestep too small" at IREF.
 save v(xch.xafe.shp) v(xch.xafe.vcal) v(xch.xafe.vref) v(vbl) v(vdd) v(mode) v(xch.dout) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * ==========================================================================
@@ -61,15 +60,24 @@ let vcal_rest = v(xch.xafe.vcal)[length(v(xch.xafe.vcal))-1]
 let vref_rest = v(xch.xafe.vref)[length(v(xch.xafe.vref))-1]
 let vbl_rest = v(vbl)[length(v(vbl))-1]
 
+* VTH on the centre of the search: VBL in mode 1, the resting shaper output
+* in mode 0. VTH is not used while CAL is 1, and it settles meanwhile.
+if m
+  let centre = vbl_rest
+else
+  let centre = shp_rest
+end
+alter vvth dc = $&centre
+
 * ==========================================================================
-* calibration: EN rises, run to the fourth clock rise after CAL_DONE
+* calibration: EN rises, run to the clock rise after CAL_DONE
 * ==========================================================================
 alter ven dc = $&vddv
 delete all
 stop when v(cal_done) > $&vhalf
 resume
 let tcd = time[length(time)-1]
-let tnext = 10n + 25n*(floor((tcd - 10n)/25n) + 4) + 8n
+let tnext = 10n + 25n*(floor((tcd - 10n)/25n) + 1) + 8n
 delete all
 stop when time > $&tnext
 resume
@@ -81,15 +89,10 @@ let c0 = v(trim0)[length(v(trim0))-1] gt vhalf
 let code = 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0
 
 * ==========================================================================
-* bisection on VTH, DOUT read 8 ns after the third clock rise
+* bisection on VTH, DOUT read 8 ns after the second clock rise
 * ==========================================================================
-* Centre: VBL in mode 1, the resting shaper output in mode 0. Seven probes
-* over +-6.4 mV give 0.1 mV.
-if m
-  let centre = vbl_rest
-else
-  let centre = shp_rest
-end
+* Seven probes over +-6.4 mV give 0.1 mV. A probe's step settles through
+* 10 kOhm and 1 pF to 1.5 % by its second decision.
 let lo = -0.0064
 let hi = 0.0064
 let k = 0
@@ -97,7 +100,7 @@ while k < 7
   let mid = (lo + hi)/2
   let vt = centre + mid
   alter vvth dc = $&vt
-  let tnext = tnext + 75n
+  let tnext = tnext + 50n
   delete all
   stop when time > $&tnext
   resume

@@ -91,10 +91,12 @@ supply current over frames 2 and 3 (empty) with the clock running.
 The spread bench holds the whole channel with a quiet detector, VTH and VBL
 each through 10 kOhm and 1 pF, and one mode a run (parameter `mode`; the mode-0
 rows run it with `at = {mode = 0}` on the same seeds). It starts from the
-operating point, raises EN at 43 ns and runs to the fourth clock rise after
-CAL_DONE, reading the code. It then finds the flip point of VTH by seven
-probes of three clock cycles over +-6.4 mV (0.1 mV) around VBL (mode 1) or the
-resting shaper output (mode 0).
+operating point, sets VTH on the centre of the search (VBL in mode 1, the
+resting shaper output in mode 0), raises EN at 43 ns and runs to the clock
+rise after CAL_DONE, reading the code. It then finds the flip point of VTH by
+seven probes of two clock cycles over +-6.4 mV (0.1 mV) around the centre,
+reading DOUT after the second decision of each probe. ngspice's trtol is kept
+at the 1 it sets beside the d_cosim bridges (notes/failures.md).
 
 A frame holds a hit when the sampled output is above half the supply at any
 point inside it. The pulse, noise and loop benches hold each block with its

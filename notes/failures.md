@@ -304,3 +304,22 @@ Each failure met while designing: symptom, cause, fix.
   mode took 2.5 minutes for 1.6 us. Cause: `tran 0.5n` caps the time step at
   0.5 ns through the quiet stretches. Fix: `tran 1n`, as the channel bench; the
   flip points of two draws came out the same to 0.1 mV.
+- Mode-1 residual spread above 0.7 mV at slow (attempt 1). Symptom: over the
+  draws of the spread bench that ran, sigma 0.738 mV at slow (18 draws;
+  0.658 at tt, 0.591 at fast), every draw within 1.25 mV. Cause: the trim's
+  quantisation at slow alone is 0.66 mV rms (a 2.28 mV step over the root of
+  12), and the step error of the extracted DAC and the discriminator's memory
+  (R19, R21) add about 0.33 mV rms. Probing the flip point after a decision of
+  0 and after one of 1 moved it by 0.1 to 0.6 mV on three draws, so the
+  bisection's own history is not the cause.
+- Smaller trim step for the mode-1 spread (attempt 2). Symptom: with the DAC
+  reference rppd xrdv in pt_bias shortened from 13.3 to 12.1 um (a step 9 %
+  smaller), the trim ranges held (28.5 mV at fast, 25.9 at ss with bcs
+  passives) but trim_dnl rose to 0.209 step at slow and 0.237 at ss with bcs
+  passives (limit 0.2). Cause: the step error at mid-scale is about 0.3 to
+  0.4 mV whatever the step, so a smaller step makes it a larger fraction.
+  Fix: none; xrdv is back at 13.3 um.
+- Spread bench runs voided at slow. Symptom: 2 of the 20 mode-1 draws at slow
+  stopped with "Timestep too small ... trouble with node iref" during the
+  flip-point probes, at a latch decision. Cause: not found; both draws ran
+  through with `tran 0.5n` (and one with 2 pF on IREF in place of 0.5 pF).
