@@ -42,16 +42,18 @@ xl0  t0b   trim0    vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-* trtol stays at the 1 that ngspice sets beside the d_cosim bridges: with the
-* analog default of 7, two draws of 20 at slow stopped during the probes with
-* "timestep too small" at IREF.
+* The d_cosim bridges make ngspice lower trtol to 1 for the whole circuit,
+* a 1.5 times slower run. They are digital, so the analog default of 7 is
+* kept. The time step is held to 0.5 ns, as in the offset bench: with 1 ns,
+* draws at slow stopped at a latch decision with "timestep too small".
+set xtrtol=7
 save v(xch.xafe.shp) v(xch.xafe.vcal) v(xch.xafe.vref) v(vbl) v(vdd) v(mode) v(xch.dout) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * ==========================================================================
 * resting levels, from the operating point
 * ==========================================================================
 stop when time > 43n
-tran 1n 3u
+tran 0.5n 3u
 let vddv = v(vdd)[length(v(vdd))-1]
 let vhalf = vddv/2
 let m = v(mode)[length(v(mode))-1] gt vhalf

@@ -95,8 +95,8 @@ operating point, sets VTH on the centre of the search (VBL in mode 1, the
 resting shaper output in mode 0), raises EN at 43 ns and runs to the clock
 rise after CAL_DONE, reading the code. It then finds the flip point of VTH by
 seven probes of two clock cycles over +-6.4 mV (0.1 mV) around the centre,
-reading DOUT after the second decision of each probe. ngspice's trtol is kept
-at the 1 it sets beside the d_cosim bridges (notes/failures.md).
+reading DOUT after the second decision of each probe. The time step is held
+to 0.5 ns, as in the offset bench (notes/failures.md).
 
 A frame holds a hit when the sampled output is above half the supply at any
 point inside it. The pulse, noise and loop benches hold each block with its

@@ -321,5 +321,8 @@ Each failure met while designing: symptom, cause, fix.
   Fix: none; xrdv is back at 13.3 um.
 - Spread bench runs voided at slow. Symptom: 2 of the 20 mode-1 draws at slow
   stopped with "Timestep too small ... trouble with node iref" during the
-  flip-point probes, at a latch decision. Cause: not found; both draws ran
-  through with `tran 0.5n` (and one with 2 pF on IREF in place of 0.5 pF).
+  flip-point probes, at a latch decision. Cause: not found. ngspice's own
+  trtol of 1 beside the d_cosim bridges let those two draws through but
+  stopped another one at slow the same way, near the end of its calibration.
+  Fix: the time step held to 0.5 ns (`tran 0.5n`, as the offset bench), with
+  trtol 7; the three draws ran through, at the same CPU time as before.
