@@ -319,6 +319,14 @@ Each failure met while designing: symptom, cause, fix.
   passives (limit 0.2). Cause: the step error at mid-scale is about 0.3 to
   0.4 mV whatever the step, so a smaller step makes it a larger fraction.
   Fix: none; xrdv is back at 13.3 um.
+- Kick at the calibration inputs (attempt 3). Symptom: at slow the mode-1
+  residuals of draws with the same code spread over 2.4 mV, more than a step.
+  Cause looked for: the latch's kick on the live inputs of a mode-1
+  calibration (SHP, and VBL through 10 kOhm). Tried on the four worst draws at
+  slow: VBL through 1 kOhm, and 0.5 pF more on SHP. The residuals moved by at
+  most 0.3 mV, in both directions, so neither is a fix. With the bench's final
+  probes (two cycles, 0.5 ns time step) the sigma at slow is 0.78 mV over 20
+  draws (0.65 at tt, 0.58 at fast); the row stays pending with that figure.
 - Spread bench runs voided at slow. Symptom: 2 of the 20 mode-1 draws at slow
   stopped with "Timestep too small ... trouble with node iref" during the
   flip-point probes, at a latch decision. Cause: not found. ngspice's own
