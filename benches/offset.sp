@@ -4,6 +4,9 @@ offset: pt_disc with pt_bias and pt_ctrl, trip point before and after calibratio
 * ==========================================================================
 .include ../rtl/pt_ctrl_cosim.spice
 .param vdd=1.2
+* Trapezoidal integration: under gear, runs at slow on the drawn core stopped
+* at a latch decision with "timestep too small" (notes/failures.md).
+.option method=trap
 
 * supply and bias
 vdd   vdd 0 {vdd}

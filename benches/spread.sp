@@ -7,6 +7,9 @@ spread: pt_channel with pt_ctrl in d_cosim, threshold flip point after calibrati
 .param vdd=1.2
 .param vbl=0.45
 .param mode=1                 $ 1: matrix mode, 0: the specification's mode
+* Trapezoidal integration: under gear, runs at slow on the drawn core stopped
+* at a latch decision with "timestep too small" (notes/failures.md).
+.option method=trap
 
 * supply, reference current, quiet detector
 vdd   vdd 0 {vdd}
@@ -44,8 +47,7 @@ xl0  t0b   trim0    vdd 0 sg13g2_buf_1
 set num_threads=1
 * The d_cosim bridges make ngspice lower trtol to 1 for the whole circuit,
 * a 1.5 times slower run. They are digital, so the analog default of 7 is
-* kept. The time step is held to 0.5 ns, as in the offset bench: with 1 ns,
-* draws at slow stopped at a latch decision with "timestep too small".
+* kept. The time step is held to 0.5 ns, as in the offset bench.
 set xtrtol=7
 save v(xch.xafe.shp) v(xch.xafe.vcal) v(xch.xafe.vref) v(vbl) v(vdd) v(mode) v(xch.dout) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 

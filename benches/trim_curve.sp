@@ -3,6 +3,9 @@ trim_curve: trip point of pt_disc at every trim code
 * trim_curve.sp   trim transfer curve, all 32 codes
 * ==========================================================================
 .param vdd=1.2
+* Trapezoidal integration: under gear, runs at slow on the drawn core stopped
+* at a latch decision with "timestep too small" (notes/failures.md).
+.option method=trap
 
 * supply and bias
 vdd   vdd 0 {vdd}

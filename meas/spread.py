@@ -119,6 +119,38 @@ def bench_draws(folder, corner, mode, name, count=DRAWS):
     return np.array(values)
 
 
+def stopped_run(folder, corner, mode, n):
+    """The line of ngspice that stopped draw N, where the run has no
+    post.log and its run.log says "simulation aborted"; otherwise None."""
+    run = os.path.join(folder, RUN_FOLDER[mode].format(corner=corner, n=n))
+    if os.path.exists(os.path.join(run, "post.log")):
+        return None
+    try:
+        with open(os.path.join(run, "run.log")) as f:
+            lines = f.read().splitlines()
+    except OSError:
+        return None
+    if not any(line.strip() == "simulation aborted" for line in lines):
+        return None
+    causes = [line.strip() for line in lines if line.startswith("doAnalyses:") and "Timestep" in line]
+    return causes[-1] if causes else "simulation aborted"
+
+
+def record_draws(folder, corner, mode, name, count=DRAWS):
+    """Figure NAME of every draw, as bench_draws, but a draw whose run
+    ngspice stopped (stopped_run) is left out and listed: ({draw: value},
+    [(draw, line)])."""
+    values, stopped = {}, []
+    for n in range(1, count + 1):
+        line = stopped_run(folder, corner, mode, n)
+        if line is not None:
+            stopped.append((n, line))
+            continue
+        log = os.path.join(folder, RUN_FOLDER[mode].format(corner=corner, n=n), "post.log")
+        values[n] = figure(read_figures(log), name, log)
+    return values, stopped
+
+
 def spread_figures(values_mv, gain_mv_fc, centred):
     """Spread of the flip point over the draws: (sigma mV, worst mV, sigma
     e- rms, worst e-). The worst is the largest distance from zero, or from

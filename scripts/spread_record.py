@@ -21,7 +21,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas import MeasError  # noqa: E402
 from meas.datasheet import corner_values, replace_block  # noqa: E402
-from meas.spread import DRAWS, ELECTRONS_PER_FC, bench_draws, spread_figures  # noqa: E402
+from meas.spread import DRAWS, ELECTRONS_PER_FC, record_draws, spread_figures  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 FLIP = {1: "residual_mv", 0: "trip0_mv"}
@@ -37,21 +37,32 @@ def gain(values_csv, corner):
     return g[0]
 
 
+def stopped_lines(stopped):
+    """Sentences on the runs that ngspice stopped, which the table leaves out."""
+    if not stopped:
+        return ["Every run gave its figure.", ""]
+    lines = ["The runs below were stopped by ngspice and have no figure; the table leaves them out.", ""]
+    lines += [f"- {corner}, mode {mode}, draw {n}: `{line}`" for corner, mode, n, line in stopped]
+    return lines + [""]
+
+
 def main(folder, values_csv, out_md, datasheet, out_png):
-    data, gains, rows = {}, {}, []
+    data, gains, rows, stopped = {}, {}, [], []
     for corner in CORNERS:
         gains[corner] = gain(values_csv, corner)
         for mode in (0, 1):
-            v = bench_draws(folder, corner, mode, FLIP[mode])
-            data[corner, mode] = v
-            rows.append((corner, mode) + spread_figures(v, gains[corner], centred=(mode == 0)))
+            values, gone = record_draws(folder, corner, mode, FLIP[mode])
+            data[corner, mode] = values
+            stopped += [(corner, mode, n, line) for n, line in gone]
+            v = np.array(list(values.values()))
+            rows.append((corner, mode, v.size) + spread_figures(v, gains[corner], centred=(mode == 0)))
 
     table = [
-        "| corner | gain, mV/fC | mode | sigma, mV | worst, mV | sigma, e- rms | worst, e- |",
-        "|---|---|---|---|---|---|---|",
+        "| corner | gain, mV/fC | mode | draws | sigma, mV | worst, mV | sigma, e- rms | worst, e- |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for corner, mode, sigma, worst, sigma_e, worst_e in rows:
-        table.append(f"| {corner} | {gains[corner]:.2f} | {mode} | {sigma:.2f} | {worst:+.2f} "
+    for corner, mode, draws, sigma, worst, sigma_e, worst_e in rows:
+        table.append(f"| {corner} | {gains[corner]:.2f} | {mode} | {draws} | {sigma:.2f} | {worst:+.2f} "
                      f"| {sigma_e:.0f} | {worst_e:+.0f} |")
 
     lines = [
@@ -81,8 +92,7 @@ def main(folder, values_csv, out_md, datasheet, out_png):
         "",
         "The table gives the spread of each mode at each corner.",
         "",
-    ] + table + [
-        "",
+    ] + table + [""] + stopped_lines(stopped) + [
         "## 3. Draws",
         "",
         "The flip points of every draw are listed below in mV (mode 1: flip point - VBL,",
@@ -91,11 +101,13 @@ def main(folder, values_csv, out_md, datasheet, out_png):
         "| draw | " + " | ".join(f"{c} mode 1 | {c} mode 0" for c in CORNERS) + " |",
         "|---|" + "---|" * (2 * len(CORNERS)),
     ]
-    for n in range(DRAWS):
+    for n in range(1, DRAWS + 1):
         cells = []
         for corner in CORNERS:
-            cells += [f"{data[corner, 1][n]:+.2f}", f"{data[corner, 0][n]:.2f}"]
-        lines.append(f"| {n + 1} | " + " | ".join(cells) + " |")
+            for mode, fmt in ((1, "{:+.2f}"), (0, "{:.2f}")):
+                v = data[corner, mode].get(n)
+                cells.append("stopped" if v is None else fmt.format(v))
+        lines.append(f"| {n} | " + " | ".join(cells) + " |")
     lines.append("")
     with open(out_md, "w") as f:
         f.write("\n".join(lines))
@@ -106,7 +118,7 @@ def main(folder, values_csv, out_md, datasheet, out_png):
     fig, ax = plt.subplots(figsize=(5.5, 3.6))
     for k, corner in enumerate(CORNERS):
         for mode, dx, colour in ((0, -0.15, "tab:red"), (1, 0.15, "tab:blue")):
-            v = data[corner, mode]
+            v = np.array(list(data[corner, mode].values()))
             e = (v - v.mean() if mode == 0 else v) * ELECTRONS_PER_FC / gains[corner]
             jitter = np.linspace(-0.06, 0.06, e.size)
             ax.plot(k + dx + jitter, e, ".", color=colour,
@@ -114,7 +126,7 @@ def main(folder, values_csv, out_md, datasheet, out_png):
     ax.set_xticks(range(len(CORNERS)))
     ax.set_xticklabels(CORNERS)
     ax.set_ylabel("threshold offset, e-")
-    ax.set_title("Threshold spread over 20 draws (mode 0 about its mean)")
+    ax.set_title("Threshold over 20 draws, mode 0 about its mean", fontsize=10)
     ax.axhline(0.0, color="grey", lw=0.5)
     ax.grid(True, axis="y", alpha=0.3)
     ax.legend()

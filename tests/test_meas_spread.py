@@ -8,7 +8,7 @@ import pytest
 
 from conftest import assert_fails, figures
 from meas import MeasError
-from meas.spread import ELECTRONS_PER_FC, bench_draws, flip_point, spread_figures
+from meas.spread import ELECTRONS_PER_FC, bench_draws, flip_point, record_draws, spread_figures
 
 # A bisection of VTH - centre around a flip point of +0.35 mV, as run:
 # highest 1 at +0.3 mV, lowest 0 at +0.4 mV.
@@ -157,3 +157,20 @@ def test_bench_draws_garbled_fails(tmp_path):
     write_run(tmp_path, [0.5, "x", 0.0])
     with pytest.raises(MeasError):
         bench_draws(str(tmp_path), "tt", 1, "residual_mv", count=3)
+
+
+def test_record_draws_lists_a_stopped_run(tmp_path):
+    write_run(tmp_path, [0.5, -1.25, 0.0])
+    run = tmp_path / "tt_sample_2"
+    (run / "post.log").unlink()
+    (run / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-07\n\nsimulation aborted\n")
+    values, stopped = record_draws(str(tmp_path), "tt", 1, "residual_mv", count=3)
+    assert values == {1: 0.5, 3: 0.0}
+    assert stopped == [(2, "doAnalyses: TRAN:  Timestep too small; time = 1e-07")]
+
+
+def test_record_draws_missing_log_fails(tmp_path):
+    write_run(tmp_path, [0.5, -1.25, 0.0])
+    (tmp_path / "tt_sample_2" / "post.log").unlink()          # no run.log saying it stopped
+    with pytest.raises(MeasError):
+        record_draws(str(tmp_path), "tt", 1, "residual_mv", count=3)

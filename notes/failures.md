@@ -334,3 +334,17 @@ Each failure met while designing: symptom, cause, fix.
   stopped another one at slow the same way, near the end of its calibration.
   Fix: the time step held to 0.5 ns (`tran 0.5n`, as the offset bench), with
   trtol 7; the three draws ran through, at the same CPU time as before.
+- Runs voided at a latch decision on the drawn core with the matrix-mode
+  switches. Symptom: in `make spread-record` one run of 120 (slow, mode 0,
+  draw 9) stopped at 136 ns, and in the whole sign-off run one offset draw at
+  slow (draw 16) and the model bench's trim curve at slow stopped, each 1.5 to
+  4 ns after a CK rise, with "timestep too small". Cause: numerical, at the
+  latch's regeneration under gear integration; the drawn core with its new
+  switches and gates changed which draws meet it. 100 Newton iterations a time
+  point (itl4) did not help. Fix: trapezoidal integration in the three benches
+  that probe the latch at slow many times (offset, trim_curve, whose deck the
+  model bench runs, and spread); each stopped run tried then ran through. The
+  sign-off options without cshunt passed them too, but cshunt is what let the
+  offset draws through earlier, so it stays. Note that a near-tie calibration
+  can end one code apart under the two methods (draw 2 at slow, spread: code
+  15 with gear, 16 with trap).
