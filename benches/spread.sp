@@ -7,9 +7,6 @@ spread: pt_channel with pt_ctrl in d_cosim, threshold flip point after calibrati
 .param vdd=1.2
 .param vbl=0.45
 .param mode=1                 $ 1: matrix mode, 0: the specification's mode
-* Trapezoidal integration: under gear, runs at slow on the drawn core stopped
-* at a latch decision with "timestep too small" (notes/failures.md).
-.option method=trap
 
 * supply, reference current, quiet detector
 vdd   vdd 0 {vdd}

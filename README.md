@@ -168,8 +168,9 @@ Each rise of EN recalibrates. In mode 0, keep the detector quiet during the 40
 cycles of a calibration if the best trim is wanted; a 10 fC pulse during the
 MSB decision moves the code by at most one step (channel bench). In mode 1 the
 detector must be quiet during calibration: the discriminator then compares the
-live shaper output with VBL, so a pulse is a wrong vote (the channel bench in
-mode 1 prints the code error of a 10 fC pulse on the MSB decisions). A pulse still in progress
+live shaper output with VBL, so a pulse is a wrong vote: a 10 fC pulse on the
+MSB decisions drove the code to 31, 11 to 14 steps from the quiet code
+(channel bench in mode 1, code_error). A pulse still in progress
 when CAL_DONE rises gives no HIT, because HIT is armed only by the first
 decision below VTH after CAL_DONE (channel bench, settle_hits).
 

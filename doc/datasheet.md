@@ -74,9 +74,10 @@ The following rules apply to the pins:
 - In mode 1 the detector must be quiet during calibration, because the
   discriminator compares the live shaper output with VBL. Any charge that
   reaches the shaper during the 25 decisions is a wrong vote. A 10 fC pulse
-  during the most significant bit's decisions moved the code by 13 steps at
-  tt (channel bench in mode 1, code_error). Calibration is then repeated with
-  EN low and high again.
+  during the most significant bit's decisions drove the code to 31, 11 to 14
+  steps from the quiet code (channel bench in mode 1, code_error: 13 at tt,
+  14 at slow, 11 at fast). Calibration is then repeated with EN low and high
+  again.
 
 ## 3. Operating conditions
 

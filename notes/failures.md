@@ -341,10 +341,20 @@ Each failure met while designing: symptom, cause, fix.
   4 ns after a CK rise, with "timestep too small". Cause: numerical, at the
   latch's regeneration under gear integration; the drawn core with its new
   switches and gates changed which draws meet it. 100 Newton iterations a time
-  point (itl4) did not help. Fix: trapezoidal integration in the three benches
-  that probe the latch at slow many times (offset, trim_curve, whose deck the
-  model bench runs, and spread); each stopped run tried then ran through. The
-  sign-off options without cshunt passed them too, but cshunt is what let the
-  offset draws through earlier, so it stays. Note that a near-tie calibration
-  can end one code apart under the two methods (draw 2 at slow, spread: code
-  15 with gear, 16 with trap).
+  point (itl4) did not help. Trapezoidal integration let each stopped run
+  tried through, but under it the spread bench stopped at another draw (tt,
+  mode 0, draw 6, at 161 ns), so neither method is free of it. Fix: the offset
+  and trim_curve benches (whose deck the model bench runs) integrate
+  trapezoidally, and the spread bench keeps gear, the method under which
+  every run of each of them in the sign-off ran through. The cause is not
+  found, and about one run in a hundred at a latch decision may still stop;
+  the spread record lists such runs. The sign-off options without cshunt
+  passed the stopped runs too, but cshunt is what let the offset draws
+  through earlier, so it stays. A near-tie calibration can end one code apart
+  under the two methods (draw 2 at slow, spread: code 15 with gear, 16 with
+  trap).
+- Spread rows judged at tt alone. Symptom: a whole sign-off run printed the
+  mode-1 spread rows at tt only, and signoff asked for the pending row of the
+  slow sigma to go, as nothing failed under it. Cause: a row with samples
+  runs at the typical corner unless it lists its corners. Fix: the three
+  mode-1 spread rows list tt, slow and fast, as the offset rows do.
