@@ -24,7 +24,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas import MeasError  # noqa: E402
 from meas import records  # noqa: E402
 from meas import model_spread as spread  # noqa: E402
-from meas.spread import bench_draws  # noqa: E402
+from meas.spread import record_draws  # noqa: E402
 from meas.model import format_parameters  # noqa: E402
 from scripts.model_bench import (ROOT, BenchError, compile_bench, parse_corners,  # noqa: E402
                                  run_bench, source_lines)
@@ -62,7 +62,10 @@ def corner_inputs(corner, params_path, spread_run, values_csv):
         if mode is None:
             sigma, samples = records.untrimmed_sigma(values_csv, corner)
         else:
-            v = bench_draws(spread_run, corner, mode, figure.split(".")[1])
+            values, _ = record_draws(spread_run, corner, mode, figure.split(".")[1])
+            v = np.array(list(values.values()))
+            if v.size < 2:
+                raise MeasError(f"{spread_run}: {v.size} draws of {figure} at {corner}")
             sigma, samples = float(np.std(v, ddof=1)), v.size
         sigmas[key] = {"sigma": sigma, "samples": samples, "figure": figure}
     return {"params_path": params_path, "params": params, "trips": trips, "sigmas": sigmas}
@@ -140,8 +143,9 @@ def write_record(out_md, spread_run, values_csv, results, command):
         "at each corner, each time with its own resting levels and discriminator offset, and calibrated",
         "first in mode 0 and then in mode 1. Four offsets were drawn for each channel from Gaussians",
         "of zero mean, with a fixed seed a corner. The sigmas of the levels are the standard",
-        f"deviations of the 20 draws of the spread bench ({spread_run}, mode 0 for VREF and",
-        "shaper - VCAL, mode 1 for shaper - VBL). The discriminator's is the rms of the untrimmed",
+        f"deviations of the draws of the spread bench ({spread_run}, mode 0 for VREF and",
+        "shaper - VCAL, mode 1 for shaper - VBL; a run that ngspice stopped is left out, and the",
+        "table gives the count). The discriminator's is the rms of the untrimmed",
         f"offsets of the sign-off run ({values_csv}), which are printed as magnitudes.",
         "The mean of each level is common to every channel of a chip and is left out.",
         "",

@@ -15,8 +15,9 @@ baseline on the channel's own reference VREF) and matrix mode (mode 1), in
 which the baseline of every channel of a chip sits on one reference VBL and
 the calibration trims the whole threshold against it. Over 20 mismatch draws
 of the whole front end, matrix mode brings the threshold spread that a common
-VTH sees from about 9 mV rms to below 1 mV rms (section "Results" and
-doc/threshold_spread.md).
+VTH sees from 6.7 to 10.5 mV rms (2,000 to 3,400 e-) to 0.58 to 0.78 mV rms
+(175 to 256 e-), noise during the calibration left out (doc/threshold_spread.md;
+the model adds that noise in doc/model_spread.md).
 
 ```
       IREF (5 uA), VBL, MODE
@@ -43,7 +44,8 @@ doc/threshold_spread.md).
 ## Results
 
 The table below holds every row of the sign-off configurations with the worst
-value at each corner (and over the 20 mismatch seeds of the offset rows) from
+value at each corner (and over the 20 mismatch seeds of the offset and spread
+rows, or their sigma where the row says so) from
 the last whole run (`make test` on a clean clone, 36 min wall on 8 cores), as
 written to `build/signoff/<configuration>/spec/values.csv` and turned into this
 table by `scripts/results_table.py` (`make results`). The source column
@@ -65,39 +67,49 @@ controller's rows come from Icarus (RTL) and from the routed layout.
 | early_hits | Hits before calibration is done, a pulse arriving during calibration | <= 0 hits | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
 | supply_current | Supply current | <= 500 uA | 432.6 | - | - | schematic, pt_disc extracted | pace_tally: channel |
 | hits_typical | Frames wrong, fixed trim code (4 with 2 fC, 4 empty, threshold 1 fC) | <= 0 frames | 0 | - | - | schematic, pt_disc extracted | pace_tally: frames |
-| offset_trimmed | Discriminator offset after calibration, at the shaper output | <= 2 mV | 1.016 | 1.328 | 1.016 | schematic, pt_disc extracted | pace_tally: offset |
-| offset_untrimmed | Discriminator offset before calibration (inside the trim range) | <= 25 mV (stretch) | 5.547 | 4.141 | 9.922 | schematic, pt_disc extracted | pace_tally: offset |
+| offset_trimmed | Discriminator offset after calibration, at the shaper output | <= 2 mV | 1.016 | 1.016 | 1.016 | schematic, pt_disc extracted | pace_tally: offset |
+| offset_untrimmed | Discriminator offset before calibration (inside the trim range) | <= 25 mV (stretch) | 5.547 | 4.297 | 7.734 | schematic, pt_disc extracted | pace_tally: offset |
 | gain | Conversion gain at the shaper peak | 15 to 25 mV/fC | 20.04 | 18.99 | 20.76 | schematic, pt_disc extracted | pace_tally: pulse |
 | peaking | Peaking time | 150 to 300 ns | 225 | 264.5 | 190.5 | schematic, pt_disc extracted | pace_tally: pulse |
 | enc | ENC, 1 pF detector (.noise estimate; discriminator as load) | <= 250 e- rms | 141 | 119.4 | 172 | schematic, pt_disc extracted | pace_tally: noise |
 | enc_stretch | ENC, stretch | <= 150 e- rms (stretch) | 141 | 119.4 | 172 | schematic, pt_disc extracted | pace_tally: noise |
-| csa_phase_margin | CSA feedback loop phase margin | >= 60 deg | 77.93 | 73.87 | 84.29 | schematic, pt_disc extracted | pace_tally: csa_loop |
-| shaper_phase_margin | Shaper feedback loop phase margin | >= 60 deg | 83.93 | 84.12 | 83.75 | schematic, pt_disc extracted | pace_tally: shaper_loop |
-| trim_range | Trim range, smaller of the two ends, at the shaper output | >= 25 mV | 32.22 | 34.94 | 30.52 | schematic, pt_disc extracted | pace_tally: trim |
-| decision | Latch decision at 1 mV overdrive | <= 3 ns | - | 2.946 | - | schematic, pt_disc extracted | pace_tally: decision |
-| decision_stretch | Latch decision at 1 mV overdrive, stretch | <= 1.5 ns (stretch) | - | 2.946 | - | schematic, pt_disc extracted | pace_tally: decision |
-| model_agreement | Channel model against transistors, peak amplitude | <= 5 % | 0.8877 | 1.004 | 3.005 | model | pace_tally: model |
+| csa_phase_margin | CSA feedback loop phase margin | >= 60 deg | 77.94 | 73.87 | 84.32 | schematic, pt_disc extracted | pace_tally: csa_loop |
+| shaper_phase_margin | Shaper feedback loop phase margin | >= 60 deg | 83.94 | 84.14 | 83.76 | schematic, pt_disc extracted | pace_tally: shaper_loop |
+| trim_range | Trim range, smaller of the two ends, at the shaper output | >= 25 mV | 32.22 | 35.04 | 30.52 | schematic, pt_disc extracted | pace_tally: trim |
+| decision | Latch decision at 1 mV overdrive | <= 3 ns | - | 2.95 | - | schematic, pt_disc extracted | pace_tally: decision |
+| decision_stretch | Latch decision at 1 mV overdrive, stretch | <= 1.5 ns (stretch) | - | 2.95 | - | schematic, pt_disc extracted | pace_tally: decision |
+| model_agreement | Channel model against transistors, peak amplitude | <= 5 % | 0.8884 | 1.004 | 3.059 | model | pace_tally: model |
 | logic_bench | Controller self-checking bench failures | <= 0 | 0 | - | - | RTL (Icarus) | pace_tally: logic |
 | logic_reset | Unknown outputs after reset | <= 0 | 0 | - | - | RTL (Icarus) | pace_tally: logic |
 | flow_setup | Controller worst setup slack, slow and fast | >= 0 ns | 8.835 | - | - | routed controller | pace_tally: flow |
 | flow_hold | Controller worst hold slack, slow and fast | >= 0 ns | 0.116 | - | - | routed controller | pace_tally: flow |
 | flow_violations | Controller routing and DRC violations | <= 0 | 0 | - | - | routed controller | pace_tally: flow |
-| vcal_phase_margin | VCAL buffer loop phase margin, calibration switches closed | >= 60 deg | 69.23 | 71.24 | 67.75 | schematic, pt_disc extracted | pace_tally: vcal_loop |
-| vgf_phase_margin | VGF replica loop phase margin | >= 60 deg | 90.86 | 100.7 | 91.82 | schematic, pt_disc extracted | pace_tally: vgf_loop |
-| trim_dnl | Largest deviation of a step between codes 14 and 18 from the mean step | <= 0.2 step | 0.01996 | 0.1286 | 0.0208 | schematic, pt_disc extracted | pace_tally: trim |
-| vref_powerup | VREF within 1 mV of its final value after a supply ramp (EN may rise 1.5 ms after a valid supply) | <= 1500 us | 816.4 | 1065 | 600.6 | schematic, pt_disc extracted | pace_tally: powerup |
-| baseline_powerup | Shaper baseline within 1 mV of its final value after a supply ramp | <= 1500 us | 830 | 1079 | 612.5 | schematic, pt_disc extracted | pace_tally: powerup |
+| matrix_cal_done | Mode 1: calibration done after enable | <= 128 cycles | 39.42 | 39.42 | 39.42 | schematic, pt_disc extracted | pace_tally: channel |
+| matrix_missed_hits | Mode 1: frames with a 2 fC pulse and no hit (of 4), threshold 1 fC | <= 0 frames | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
+| matrix_false_hits | Mode 1: empty frames with a hit (of 4), threshold 1 fC | <= 0 frames | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
+| matrix_early_hits | Mode 1: hits before calibration is done | <= 0 hits | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
+| matrix_settle_hits | Mode 1: HIT rises from the last CAL_DONE to the first frame, a 10 fC pulse just after the last vote | <= 0 hits | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
+| vcal_phase_margin | VCAL buffer loop phase margin, calibration switches closed | >= 60 deg | 69.88 | 71.27 | 68.9 | schematic, pt_disc extracted | pace_tally: vcal_loop |
+| vgf_phase_margin | VGF replica loop phase margin | >= 60 deg | 90.86 | 100.7 | 91.83 | schematic, pt_disc extracted | pace_tally: vgf_loop |
+| trim_dnl | Largest deviation of a step between codes 14 and 18 from the mean step | <= 0.2 step | 0.01996 | 0.0783 | 0.0208 | schematic, pt_disc extracted | pace_tally: trim |
+| vref_powerup | VREF within 1 mV of its final value after a supply ramp (EN may rise 1.5 ms after a valid supply) | <= 1500 us | 816.3 | 1065 | 600.6 | schematic, pt_disc extracted | pace_tally: powerup |
+| baseline_powerup | Shaper baseline within 1 mV of its final value after a supply ramp | <= 1500 us | 829.9 | 1079 | 612.5 | schematic, pt_disc extracted | pace_tally: powerup |
 | settle_hits | HIT rises from the last CAL_DONE to the first frame, a 10 fC pulse 400 ns before it (R14) | <= 0 hits | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
+| lu_b | Pieces of N+ active in PWell farther than 20 um from a ptap (LU.b) | <= 0 | 0 | - | - | drawn layout | pace_tally: rules |
+| wide_metal_space | Places closer than the wide-line space, Metal1 to Metal5 and TopMetal2 | <= 0 | 0 | - | - | drawn layout | pace_tally: rules |
 | model_gain | Channel model's conversion gain, from its own 1 fC pulse | 15 to 25 mV/fC | 20.04 | 18.99 | 20.76 | model | pace_tally: model |
 | model_peaking | Channel model's peaking time, from its own 1 fC pulse | 150 to 300 ns | 225 | 264.5 | 190.5 | model | pace_tally: model |
-| model_trim_range | Channel model's trim range, smaller end, by bisection on its own comparator | >= 25 mV | 32.22 | 34.95 | 30.54 | model | pace_tally: model |
-| model_trim_dnl | Channel model's largest step error between codes 14 and 18, by bisection on its own comparator | <= 0.2 step | 0.02013 | 0.1265 | 0.01056 | model | pace_tally: model |
-| model_enc | Channel model's ENC, from the rms of its own noise | <= 250 e- rms | 140.9 | 119.3 | 171.8 | model | pace_tally: model |
-| decision | Latch decision at 1 mV overdrive, extracted | <= 3 ns | - | 2.944 | - | extracted | pt_disc: decision |
-| lu_b | Pieces of N+ active in PWell farther than 20 um from a ptap (LU.b) | <= 0 | not run | - | - | drawn layout | pt_disc: rules |
-| wide_metal_space | Places closer than the wide-line space, Metal1 to Metal5 and TopMetal2 | <= 0 | not run | - | - | drawn layout | pt_disc: rules |
-| trim_range | Trim range, smaller of the two ends, at the shaper output | >= 25 mV | - | 28.5 | 35.68 | schematic, pt_disc extracted | crossings: trim |
-| trim_dnl | Largest deviation of a step between codes 14 and 18 from the mean step | <= 0.2 step | - | 0.1701 | 0.01674 | schematic, pt_disc extracted | crossings: trim |
+| model_trim_range | Channel model's trim range, smaller end, by bisection on its own comparator | >= 25 mV | 32.2 | 34.97 | 30.52 | model | pace_tally: model |
+| model_trim_dnl | Channel model's largest step error between codes 14 and 18, by bisection on its own comparator | <= 0.2 step | 0.03011 | 0.05236 | 0.02078 | model | pace_tally: model |
+| model_enc | Channel model's ENC, from the rms of its own noise | <= 250 e- rms | 140.8 | 119.3 | 171.8 | model | pace_tally: model |
+| spread_residual | Mode 1: threshold flip point - VBL after calibration, whole front end, every draw | -2 to 2 mV | -1.05 | 1.25 | -0.95 | schematic, pt_disc extracted | pace_tally: spread |
+| spread_residual_sigma | Mode 1: rms spread of the flip point over the draws | <= 0.7 mV | 0.6483 | 0.7776 | 0.5821 | schematic, pt_disc extracted | pace_tally: spread |
+| spread_baseline | Mode 1: resting shaper output - VBL before calibration, every draw (trim headroom) | -15 to 15 mV | 4.711 | 3.176 | 9.751 | schematic, pt_disc extracted | pace_tally: spread |
+| spread_trip0_sigma | Mode 0: rms spread of the VTH at the flip point over the draws | <= 0.7 mV (stretch) | 8.641 | - | - | schematic, pt_disc extracted | pace_tally: spread |
+| vbl_vcal | Mode 1: VCAL - VBL, largest magnitude over VBL 0.42 to 0.48 V | <= 5 mV | 1.61 | 0.6491 | 2.826 | schematic, pt_disc extracted | pace_tally: vbl |
+| decision | Latch decision at 1 mV overdrive, extracted | <= 3 ns | - | 2.948 | - | extracted | pt_disc: decision |
+| trim_range | Trim range, smaller of the two ends, at the shaper output | >= 25 mV | - | 28.28 | 35.63 | schematic, pt_disc extracted | crossings: trim |
+| trim_dnl | Largest deviation of a step between codes 14 and 18 from the mean step | <= 0.2 step | - | 0.1073 | 0.02507 | schematic, pt_disc extracted | crossings: trim |
 <!-- results_table.py corners: end -->
 
 The crossings at ss with bcs passives and ff with wcs passives stand in the
@@ -125,15 +137,19 @@ need ngspice 45 (with d_cosim), Icarus Verilog, KLayout, Magic and Netgen,
 OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2),
 the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the sign-off command
 this project is judged by. `signoff run` ends with its verdict on the last
-line, and only **SIGNOFF PASS** is signed off. Today all three configurations
-(`signoff/pace_tally.toml`, `signoff/pt_disc.toml` and
-`signoff/crossings.toml`) end SIGNOFF PASS, and `signoff/pending` is empty.
+line, and only **SIGNOFF PASS** is signed off. Today `signoff/pt_disc.toml`
+and `signoff/crossings.toml` end SIGNOFF PASS, and `signoff/pace_tally.toml`
+ends SIGNOFF OPEN: its one miss, the mode-1 residual sigma at slow (0.78 mV
+against 0.7), stands in `signoff/pending`, which `make test` prints last.
 
-CI takes 34 to 36 minutes on 8 cores, above its 30-minute aim. The model bench
-at the slow corner takes 8 minutes, because the trim probes there keep three
-clock cycles each (one cycle moves the trip points by up to 0.5 mV on ss
-devices). It starts last in the locked row order and runs again for the
-planted model fault.
+CI took 36 minutes (2,144 s for `make test`) on 8 cores on a clean clone with
+an empty HOME, above its 30-minute aim and within 45 minutes. Matrix mode
+brings 80 runs of the spread bench (about a minute each) and the channel bench
+in mode 1 at three corners (about 10 minutes each, started first among the
+project's own rows). The model
+bench at the slow corner takes 7 minutes, because the trim probes there keep
+three clock cycles each (one cycle moves the trip points by up to 0.5 mV on
+ss devices), and it runs again for the planted model fault.
 
 Records too long for CI are make targets whose results are committed in doc/:
 

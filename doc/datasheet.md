@@ -120,34 +120,43 @@ channel in matrix mode, and every other row holds it in mode 0.
 | Hits before calibration is done, a pulse arriving during calibration | 0 | 0 | 0 | <= 0 hits | schematic, pt_disc extracted | channel |
 | Supply current | - | 432.6 | - | <= 500 uA | schematic, pt_disc extracted | channel |
 | Frames wrong, fixed trim code (4 with 2 fC, 4 empty, threshold 1 fC) | - | 0 | - | <= 0 frames | schematic, pt_disc extracted | frames |
-| Discriminator offset after calibration, at the shaper output | 1.016 | 1.016 | 1.328 | <= 2 mV | schematic, pt_disc extracted | offset |
+| Discriminator offset after calibration, at the shaper output | 1.016 | 1.016 | 1.016 | <= 2 mV | schematic, pt_disc extracted | offset |
 | Conversion gain at the shaper peak | 18.99 | 20.04 | 20.76 | 15 to 25 mV/fC | schematic, pt_disc extracted | pulse |
 | Peaking time | 190.5 | 225 | 264.5 | 150 to 300 ns | schematic, pt_disc extracted | pulse |
 | ENC, 1 pF detector (.noise estimate; discriminator as load) | 119.4 | 141 | 172 | <= 250 e- rms | schematic, pt_disc extracted | noise |
-| CSA feedback loop phase margin | 73.87 | 77.93 | 84.29 | >= 60 deg | schematic, pt_disc extracted | csa_loop |
-| Shaper feedback loop phase margin | 83.75 | 83.93 | 84.12 | >= 60 deg | schematic, pt_disc extracted | shaper_loop |
-| Trim range, smaller of the two ends, at the shaper output | 30.52 | 32.22 | 34.94 | >= 25 mV | schematic, pt_disc extracted | trim |
-| Latch decision at 1 mV overdrive | 2.946 | - | 2.946 | <= 3 ns | schematic, pt_disc extracted | decision |
-| Channel model against transistors, peak amplitude | 0.8877 | 0.8877 | 3.005 | <= 5 % | model | model |
+| CSA feedback loop phase margin | 73.87 | 77.94 | 84.32 | >= 60 deg | schematic, pt_disc extracted | csa_loop |
+| Shaper feedback loop phase margin | 83.76 | 83.94 | 84.14 | >= 60 deg | schematic, pt_disc extracted | shaper_loop |
+| Trim range, smaller of the two ends, at the shaper output | 30.52 | 32.22 | 35.04 | >= 25 mV | schematic, pt_disc extracted | trim |
+| Latch decision at 1 mV overdrive | 2.95 | - | 2.95 | <= 3 ns | schematic, pt_disc extracted | decision |
+| Channel model against transistors, peak amplitude | 0.8884 | 0.8884 | 3.059 | <= 5 % | model | model |
 | Controller self-checking bench failures | - | 0 | - | <= 0 | RTL (Icarus) | logic |
 | Unknown outputs after reset | - | 0 | - | <= 0 | RTL (Icarus) | logic |
 | Controller worst setup slack, slow and fast | - | 8.835 | - | >= 0 ns | routed controller | flow |
 | Controller worst hold slack, slow and fast | - | 0.116 | - | >= 0 ns | routed controller | flow |
 | Controller routing and DRC violations | - | 0 | - | <= 0 | routed controller | flow |
-| VCAL buffer loop phase margin, calibration switches closed | 67.75 | 69.23 | 71.24 | >= 60 deg | schematic, pt_disc extracted | vcal_loop |
+| Mode 1: calibration done after enable | 39.42 | 39.42 | 39.42 | <= 128 cycles | schematic, pt_disc extracted | channel |
+| Mode 1: frames with a 2 fC pulse and no hit (of 4), threshold 1 fC | 0 | 0 | 0 | <= 0 frames | schematic, pt_disc extracted | channel |
+| Mode 1: empty frames with a hit (of 4), threshold 1 fC | 0 | 0 | 0 | <= 0 frames | schematic, pt_disc extracted | channel |
+| Mode 1: hits before calibration is done | 0 | 0 | 0 | <= 0 hits | schematic, pt_disc extracted | channel |
+| Mode 1: HIT rises from the last CAL_DONE to the first frame, a 10 fC pulse just after the last vote | 0 | 0 | 0 | <= 0 hits | schematic, pt_disc extracted | channel |
+| VCAL buffer loop phase margin, calibration switches closed | 68.9 | 69.88 | 71.27 | >= 60 deg | schematic, pt_disc extracted | vcal_loop |
 | VGF replica loop phase margin | 90.86 | 90.86 | 100.7 | >= 60 deg | schematic, pt_disc extracted | vgf_loop |
-| Largest deviation of a step between codes 14 and 18 from the mean step | 0.01996 | 0.01996 | 0.1286 | <= 0.2 step | schematic, pt_disc extracted | trim |
-| VREF within 1 mV of its final value after a supply ramp (EN may rise 1.5 ms after a valid supply) | 600.6 | 816.4 | 1065 | <= 1500 us | schematic, pt_disc extracted | powerup |
-| Shaper baseline within 1 mV of its final value after a supply ramp | 612.5 | 830 | 1079 | <= 1500 us | schematic, pt_disc extracted | powerup |
+| Largest deviation of a step between codes 14 and 18 from the mean step | 0.01996 | 0.01996 | 0.0783 | <= 0.2 step | schematic, pt_disc extracted | trim |
+| VREF within 1 mV of its final value after a supply ramp (EN may rise 1.5 ms after a valid supply) | 600.6 | 816.3 | 1065 | <= 1500 us | schematic, pt_disc extracted | powerup |
+| Shaper baseline within 1 mV of its final value after a supply ramp | 612.5 | 829.9 | 1079 | <= 1500 us | schematic, pt_disc extracted | powerup |
 | HIT rises from the last CAL_DONE to the first frame, a 10 fC pulse 400 ns before it (R14) | 0 | 0 | 0 | <= 0 hits | schematic, pt_disc extracted | channel |
+| Pieces of N+ active in PWell farther than 20 um from a ptap (LU.b) | - | 0 | - | <= 0 | drawn layout | rules |
+| Places closer than the wide-line space, Metal1 to Metal5 and TopMetal2 | - | 0 | - | <= 0 | drawn layout | rules |
 | Channel model's conversion gain, from its own 1 fC pulse | 18.99 | 20.04 | 20.76 | 15 to 25 mV/fC | model | model |
 | Channel model's peaking time, from its own 1 fC pulse | 190.5 | 225 | 264.5 | 150 to 300 ns | model | model |
-| Channel model's trim range, smaller end, by bisection on its own comparator | 30.54 | 32.22 | 34.95 | >= 25 mV | model | model |
-| Channel model's largest step error between codes 14 and 18, by bisection on its own comparator | 0.01056 | 0.02013 | 0.1265 | <= 0.2 step | model | model |
-| Channel model's ENC, from the rms of its own noise | 119.3 | 140.9 | 171.8 | <= 250 e- rms | model | model |
-| Latch decision at 1 mV overdrive, extracted | 2.944 | - | 2.944 | <= 3 ns | extracted | decision |
-| Pieces of N+ active in PWell farther than 20 um from a ptap (LU.b) | - | not run | - | <= 0 | drawn layout | rules |
-| Places closer than the wide-line space, Metal1 to Metal5 and TopMetal2 | - | not run | - | <= 0 | drawn layout | rules |
+| Channel model's trim range, smaller end, by bisection on its own comparator | 30.52 | 32.2 | 34.97 | >= 25 mV | model | model |
+| Channel model's largest step error between codes 14 and 18, by bisection on its own comparator | 0.02078 | 0.03011 | 0.05236 | <= 0.2 step | model | model |
+| Channel model's ENC, from the rms of its own noise | 119.3 | 140.8 | 171.8 | <= 250 e- rms | model | model |
+| Mode 1: threshold flip point - VBL after calibration, whole front end, every draw | -1.05 | -1.05 | 1.25 | -2 to 2 mV | schematic, pt_disc extracted | spread |
+| Mode 1: rms spread of the flip point over the draws | 0.5821 | 0.6483 | 0.7776 | <= 0.7 mV | schematic, pt_disc extracted | spread |
+| Mode 1: resting shaper output - VBL before calibration, every draw (trim headroom) | 3.176 | 4.711 | 9.751 | -15 to 15 mV | schematic, pt_disc extracted | spread |
+| Mode 1: VCAL - VBL, largest magnitude over VBL 0.42 to 0.48 V | 0.6491 | 1.61 | 2.826 | <= 5 mV | schematic, pt_disc extracted | vbl |
+| Latch decision at 1 mV overdrive, extracted | 2.948 | - | 2.948 | <= 3 ns | extracted | decision |
 <!-- results_table.py range: end -->
 
 ## 5. Calibration sequence and timing
@@ -249,6 +258,16 @@ a common VTH sees. The testbench has no noise, so the noise during the votes
 is not in this table.
 
 <!-- spread_record.py: begin -->
+<!-- generated by scripts/spread_record.py (make spread-record) -->
+
+| corner | gain, mV/fC | mode | draws | sigma, mV | worst, mV | sigma, e- rms | worst, e- |
+|---|---|---|---|---|---|---|---|
+| tt | 20.04 | 0 | 20 | 8.64 | +20.15 | 2691 | +6276 |
+| tt | 20.04 | 1 | 20 | 0.65 | -1.05 | 202 | -327 |
+| slow | 18.99 | 0 | 19 | 10.48 | +24.51 | 3444 | +8057 |
+| slow | 18.99 | 1 | 20 | 0.78 | +1.25 | 256 | +411 |
+| fast | 20.76 | 0 | 20 | 6.73 | +15.37 | 2023 | +4621 |
+| fast | 20.76 | 1 | 20 | 0.58 | -0.95 | 175 | -286 |
 <!-- spread_record.py: end -->
 
 ![Threshold spread of both modes over 20 draws](plots/threshold_spread.png)
@@ -257,7 +276,17 @@ The noise of the shaper output reaches the votes of a mode-1 calibration,
 because the three votes of a bit are taken on consecutive clock cycles,
 well within the noise's correlation time of about one peaking time. The
 channel model adds it over 1,000 draws at each corner (make model-spread,
-doc/model_spread.md).
+doc/model_spread.md). With the noise on, the model's mode-1 sigma is 0.75 to
+0.77 mV (232 to 248 e- rms) against 0.59 to 0.67 mV with it off, and 2, 0 and
+8 draws of 1,000 lie beyond 2 mV at tt, slow and fast (at most 2.3 mV). The
+mode-1 sigma of the testbench at slow, 0.78 mV, misses its own 0.7 mV row,
+which stands in signoff/pending.
+
+In mode 1 the resting shaper output sits -0.4 to 9.8 mV from VBL over the
+draws (at most 4.7 mV at tt, 3.2 mV at slow and 9.8 mV at fast), mostly the
+drop that the gate leakage of the CSA and shaper inputs makes across the VREF
+filter. The trim takes it up, and with the
+discriminator's own offset it used codes 14 to 26 of the 20 draws.
 
 ## 9. Typical curves
 
@@ -347,9 +376,9 @@ wells and guard rings.
 
 | block | device area, um2 | area, um2 | source |
 |---|---|---|---|
-| pt_bias | 3330 | 8324 | estimate from device area |
+| pt_bias | 3332 | 8330 | estimate from device area |
 | pt_csa | 6330 | 15826 | estimate from device area |
 | pt_shaper | 4400 | 11001 | estimate from device area |
-| pt_disc | | 9100 | drawn, measured by signoff |
+| pt_disc | | 9191 | drawn, measured by signoff |
 | pt_ctrl | | 9052 | routed |
 <!-- area_estimate.py: end -->
