@@ -20,6 +20,7 @@ xnbp1 CALM  CALB  nbp VDD sg13_lv_pmos w=2u l=0.13u
 xnbp2 nbp   MODEB VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * input switches, three of one size on each preamp input
+* xsf doubles xsa so that GP and GN carry the same switch charge and load.
 * Counting: INP and VTH while CAL is low. Mode 0 calibration: both on VCAL.
 * Mode 1 calibration: INP stays on the shaper, VTH's side goes to VBL.
 xsa   INP  CALB GP   VSS sg13_lv_nmos w=4u l=0.13u ng=2   $ 6.6 kOhm at slow, 1 ns into the pair

@@ -109,16 +109,6 @@ DRAWS = 20
 RUN_FOLDER = {1: "{corner}_sample_{n}", 0: "{corner}_mode_0_sample_{n}"}
 
 
-def bench_draws(folder, corner, mode, name, count=DRAWS):
-    """Figure NAME of every draw of one mode at CORNER, from the post.log
-    of each run of the spread bench under FOLDER (draws 1 to COUNT)."""
-    values = []
-    for n in range(1, count + 1):
-        log = os.path.join(folder, RUN_FOLDER[mode].format(corner=corner, n=n), "post.log")
-        values.append(figure(read_figures(log), name, log))
-    return np.array(values)
-
-
 def stopped_run(folder, corner, mode, n):
     """The line of ngspice that stopped draw N, where the run has no
     post.log and its run.log says "simulation aborted"; otherwise None."""
@@ -137,9 +127,10 @@ def stopped_run(folder, corner, mode, n):
 
 
 def record_draws(folder, corner, mode, name, count=DRAWS):
-    """Figure NAME of every draw, as bench_draws, but a draw whose run
-    ngspice stopped (stopped_run) is left out and listed: ({draw: value},
-    [(draw, line)])."""
+    """Figure NAME of every draw of one mode at CORNER, from the post.log
+    of each run of the spread bench under FOLDER (draws 1 to COUNT). A draw
+    whose run ngspice stopped (stopped_run) is left out and listed:
+    ({draw: value}, [(draw, line)])."""
     values, stopped = {}, []
     for n in range(1, count + 1):
         line = stopped_run(folder, corner, mode, n)

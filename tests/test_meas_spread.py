@@ -8,7 +8,7 @@ import pytest
 
 from conftest import assert_fails, figures
 from meas import MeasError
-from meas.spread import ELECTRONS_PER_FC, bench_draws, flip_point, record_draws, spread_figures
+from meas.spread import ELECTRONS_PER_FC, flip_point, record_draws, spread_figures
 
 # A bisection of VTH - centre around a flip point of +0.35 mV, as run:
 # highest 1 at +0.3 mV, lowest 0 at +0.4 mV.
@@ -137,26 +137,26 @@ def write_run(folder, values, mode=1, name="residual_mv", corner="tt"):
         (run / "post.log").write_text(f"{name} = {v}\ncode1 = 17\n")
 
 
-def test_bench_draws_in_order(tmp_path):
+def test_record_draws_in_order(tmp_path):
     write_run(tmp_path, [0.5, -1.25, 0.0])
     write_run(tmp_path, [452.0, 461.0, 449.5], mode=0, name="trip0_mv")
-    assert list(bench_draws(str(tmp_path), "tt", 1, "residual_mv", count=3)) == [0.5, -1.25, 0.0]
-    assert list(bench_draws(str(tmp_path), "tt", 0, "trip0_mv", count=3)) == [452.0, 461.0, 449.5]
+    assert record_draws(str(tmp_path), "tt", 1, "residual_mv", count=3) == ({1: 0.5, 2: -1.25, 3: 0.0}, [])
+    assert record_draws(str(tmp_path), "tt", 0, "trip0_mv", count=3) == ({1: 452.0, 2: 461.0, 3: 449.5}, [])
 
 
 @pytest.mark.parametrize("count,name,corner", [(4, "residual_mv", "tt"),      # a draw missing
                                                (3, "base1_mv", "tt"),         # no such figure
                                                (3, "residual_mv", "slow")])   # no such corner
-def test_bench_draws_missing_fails(tmp_path, count, name, corner):
+def test_record_draws_missing_draw_fails(tmp_path, count, name, corner):
     write_run(tmp_path, [0.5, -1.25, 0.0])
     with pytest.raises(MeasError):
-        bench_draws(str(tmp_path), corner, 1, name, count=count)
+        record_draws(str(tmp_path), corner, 1, name, count=count)
 
 
-def test_bench_draws_garbled_fails(tmp_path):
+def test_record_draws_garbled_fails(tmp_path):
     write_run(tmp_path, [0.5, "x", 0.0])
     with pytest.raises(MeasError):
-        bench_draws(str(tmp_path), "tt", 1, "residual_mv", count=3)
+        record_draws(str(tmp_path), "tt", 1, "residual_mv", count=3)
 
 
 def test_record_draws_lists_a_stopped_run(tmp_path):
