@@ -89,9 +89,10 @@ test: pytest signoff
 	@cat signoff/pending
 
 # records outside CI, written into doc/
-trim-curve: rtl
-	signoff sim signoff/pace_tally.toml trim_curve --corner tt,slow,fast --schematic -j 3 --out build/trim_curve
-	$(PYTHON) scripts/trim_curve.py build/trim_curve/spec/trim_curve doc/trim_curve.md doc/plots/trim_curve.png
+SIGNOFF_SPEC ?= build/signoff/pace_tally/spec
+# trim-curve reads the trim_curve runs of the last whole make test (pt_disc extracted)
+trim-curve:
+	$(PYTHON) scripts/trim_curve.py $(SIGNOFF_SPEC)/trim_curve doc/trim_curve.md doc/plots/trim_curve.png
 
 # channel model against the transistors, 0.25 to 10 fC
 .PHONY: model-linearity
@@ -106,15 +107,14 @@ crossings: rtl
 
 # schematic against extracted, after a whole make test
 compare-extracted: rtl extract
-	signoff sim signoff/pace_tally.toml offset decision noise channel trim --schematic -j $(JOBS) --out build/compare_schematic
-	signoff sim signoff/crossings.toml trim --schematic -j 2 --out build/compare_crossings
+	signoff sim signoff/pace_tally.toml offset decision memory trim trim_curve --schematic -j $(JOBS) --out build/compare_schematic
+	signoff sim signoff/crossings.toml trim trim_curve --schematic -j 2 --out build/compare_crossings
 	$(PYTHON) scripts/compare_extracted.py doc/extracted_table.md \
 	  build/compare_schematic build/signoff/pace_tally build/compare_crossings build/signoff/crossings
 
 # datasheet runs, tables and plots, after a whole make test
 # NOISE_SPEC may name another run of the noise bench at tt and fast.
 .PHONY: datasheet
-SIGNOFF_SPEC ?= build/signoff/pace_tally/spec
 NOISE_SPEC   ?= $(SIGNOFF_SPEC)
 
 datasheet: extract
@@ -125,6 +125,12 @@ datasheet: extract
 	$(PYTHON) scripts/area_estimate.py build/signoff doc/datasheet.md
 	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_SPEC) build/decision_curve/spec/decision_curve doc/plots
 	$(MAKE) results
+
+# preamplifier output capacitance at slow, on the extracted core
+.PHONY: preamp-budget
+preamp-budget: extract
+	signoff sim signoff/pace_tally.toml memory --corner slow --out build/preamp_budget
+	$(PYTHON) scripts/preamp_budget.py build/preamp_budget/spec/memory/slow build/extracted/pt_disc_merged.spice doc/preamp_budget.md
 
 # results tables of README.md and doc/datasheet.md from the last whole run
 .PHONY: results

@@ -4,9 +4,10 @@ offset: pt_disc with pt_bias and pt_ctrl, trip point before and after calibratio
 * ==========================================================================
 .include ../rtl/pt_ctrl_cosim.spice
 .param vdd=1.2
-* Trapezoidal integration: under gear, runs at slow on the drawn core stopped
-* at a latch decision with "timestep too small" (notes/failures.md).
-.option method=trap
+* Trapezoidal integration at half the sign-off's reltol: under gear, and under
+* trap at 1e-4, draws on the drawn core stopped at a latch decision with
+* "timestep too small" (notes/failures.md).
+.option method=trap reltol=5e-5
 
 * supply and bias
 vdd   vdd 0 {vdd}

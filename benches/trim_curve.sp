@@ -119,16 +119,16 @@ while ic < 32
     let s_hi = trips[ic-1] - 0.0005
   end
 
-  * four cycles for the new code to settle
-  let tnext = tnext + 100n
+  * two cycles for the new code to settle
+  let tnext = tnext + 50n
 
-  * bisection, three clock cycles a probe
+  * bisection, one clock cycle a probe
   let k = 0
   while k < nprobe
     let mid = (s_lo + s_hi)/2
     let vin = vt + mid
     alter vinp dc = $&vin
-    let tnext = tnext + 75n
+    let tnext = tnext + 25n
     delete all
     stop when time > $&tnext
     resume

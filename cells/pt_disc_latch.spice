@@ -4,17 +4,17 @@
 .subckt pt_disc_latch VDD VSS INP INN CK DOUT
 
 * clock inverter
-xckn  CKB  CK   VSS VSS sg13_lv_nmos w=1u l=0.13u
-xckp  CKB  CK   VDD VDD sg13_lv_pmos w=2u l=0.13u
+xckn  CKB  CK   VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2    $ drives the doubled tail
+xckp  CKB  CK   VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * StrongARM, PMOS input
-xmt   TL   CKB  VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-xm1   X1   INN  TL   VDD sg13_lv_pmos w=2u l=0.13u      $ small: its gate charge is the kickback
-xm2   X2   INP  TL   VDD sg13_lv_pmos w=2u l=0.13u
-xm3   S    R    X1   VDD sg13_lv_pmos w=2u l=0.13u
-xm4   R    S    X2   VDD sg13_lv_pmos w=2u l=0.13u
-xm5   S    R    VSS  VSS sg13_lv_nmos w=1u l=0.13u
-xm6   R    S    VSS  VSS sg13_lv_nmos w=1u l=0.13u
+xmt   TL   CKB  VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4    $ twice revision A: regeneration at 1.08 V, -20 C
+xm1   X1   INN  TL   VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ the preamp's 32 kOhm outputs take its kick, not VTH
+xm2   X2   INP  TL   VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xm3   S    R    X1   VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xm4   R    S    X2   VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xm5   S    R    VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=2
+xm6   R    S    VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * reset low while CK is low
 xr1   S    CKB  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u

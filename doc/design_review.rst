@@ -115,23 +115,23 @@ work that will bring it is named beside it.
    * - R19
      - the discriminator remembers its last decision, about 1.5 mV at the input at slow, extracted
      - high
-     - open: discriminator revision B
-     - decision row (2.95 ns at slow against 3 ns) until then
+     - revision B: a 0.9 um2 input pair (the memory was mostly the INP step coupled through the common source into the VTH-side gate, held by VTH's 10 kOhm and 1 pF), resistor loads split about the DAC, a latch twice as strong; 30 fF on each preamplifier input against the unequal source impedances
+     - own rows memory, kick_vth, kick_inp (memory bench, pt_disc extracted, every corner); decision and decision_fast_latch (1.5 ns at slow, signoff/pt_disc.toml); doc/preamp_budget.md
    * - R20
      - the kick on VTH is not measured and leaves about 0.3 mV at the next decision
      - medium
-     - open: discriminator revision B
-     - none yet
+     - measured (memory bench); the residue scales with the pair's gate area, and the small pair leaves about 0.1 mV; the datasheet gives the charge per decision
+     - own rows kick_vth and kick_inp
    * - R21
      - the trim step error triples on the extracted core (0.13 step at slow, 0.17 at ss with bcs passives)
      - medium
-     - open: discriminator revision B
-     - trim_dnl row and its crossing row (within 0.2 step) until then
+     - the DAC on the middle of the split loads, behind 18 kOhm of the latch's common-mode kick (the switched cells' capacitance turned it into a code-dependent error); the slow corner's top codes still grow, because the tail leaves saturation there (notes/failures.md)
+     - own rows trim_dnl (0.1 step) and trim_curve_dnl (all 31 steps, 0.2 step), both also at the crossings (signoff/crossings.toml)
    * - R22
      - pt_disc is drawn at 5.7 times the planned area
      - low
-     - open: discriminator revision B (redraw within 2,500 um2); the matrix-mode switches added 90 um2 (9,190 um2)
-     - pt_disc.area_um2, printed by signoff/pt_disc.toml
+     - redrawn at 1,813 um2 with both modes' switches, common-centroid pair, matched loads, DAC array about its centre and symmetric latch
+     - own row area (pt_disc.area_um2 at most 2,500 um2, signoff/pt_disc.toml)
    * - R23
      - the two layout-rule rows of pt_disc waited as 'tool:' rows
      - medium
@@ -165,8 +165,8 @@ work that will bring it is named beside it.
    * - R29
      - the revision-B options ignore the preamplifier's gain-bandwidth and the DAC replica
      - medium
-     - open: discriminator revision B
-     - none yet
+     - the preamplifier budgeted as tau = A C_out / gm_in (gain 4.2 to 5.1, resistor loads, C_out itemised at slow); the replica pair and tail scaled with the preamplifier's, the unit doubled for the half-R DAC node
+     - doc/preamp_budget.md (make preamp-budget); trim_range, trim_dnl, trim_curve_dnl, memory and kick rows
    * - R30
      - ENC within 150 e- at every corner cannot close within 500 uA
      - medium

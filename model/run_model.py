@@ -41,17 +41,6 @@ T_DEC_NS = 3.0
 # Detector charge of benches/pulse.sp: 0.2 uA for 5 ns, scaled by qdet (fC).
 PULSE_EDITS = [("pulse(0 0.2u 1u", "pulse(0 {0.2u*qdet} 1u")]
 
-# benches/trim_curve.sp is run with one clock cycle a probe in place of
-# three on ff and tt devices, because it is the longest run here (190 s in
-# place of 413 s at tt); there no trip point moved by more than one bisection
-# step (0.022 mV). On ss devices the probes keep their three cycles: with one
-# or two the trip points moved by up to 0.54 mV with the probe sequence.
-TRIM_EDITS = [
-    ("* bisection, three clock cycles a probe", "* bisection, one clock cycle a probe"),
-    ("let tnext = tnext + 75n", "let tnext = tnext + 25n"),
-]
-SETTLE_SLOW_PROCESS = "ss"
-
 
 # ==========================================================================
 # Transistor runs
@@ -144,8 +133,7 @@ class Corner:
 
     def trips(self):
         """Trip points (V) of codes 0 to 31 from benches/trim_curve.sp."""
-        slow = os.environ["SIGNOFF_PROCESS"].lower() == SETTLE_SLOW_PROCESS
-        folder = self.deck("trim_curve", "benches/trim_curve.sp", () if slow else TRIM_EDITS)
+        folder = self.deck("trim_curve", "benches/trim_curve.sp")
         self.ngspice("trim curve", folder)
         return [trip_file(os.path.join(folder, f"trip_code{c:02d}.dat")) for c in range(model.CODES)]
 

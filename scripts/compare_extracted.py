@@ -10,7 +10,8 @@ first, pt_disc must have been simulated from its schematic
 (netlists/pt_disc.spice and no schematic of it). signoff marks a row
 "schematic" whenever any block of its bench is schematic, so the netlist
 column of values.csv cannot tell the two runs apart. A row with samples is
-compared on its worst value (largest magnitude) at each corner. Mismatch
+compared on its worst value (largest magnitude) at each corner; the rows
+are those of the schematic run, and each must be in the extracted one. Mismatch
 samples of the two runs are different draws, because the extracted netlist
 holds other devices than the schematic.
 """
@@ -20,7 +21,8 @@ import os
 import sys
 from collections import defaultdict
 
-ROWS = ["offset_trimmed", "offset_untrimmed", "decision", "enc", "supply_current", "trim_range", "trim_dnl"]
+ROWS = ["offset_trimmed", "offset_untrimmed", "decision", "memory", "kick_vth", "kick_inp", "trim_range",
+        "trim_dnl", "trim_curve_dnl"]
 
 
 def disc_netlist(run):
@@ -63,10 +65,10 @@ def table(schematic_run, extracted_run):
     for row in ROWS:
         for corner in corners:
             key = (row, corner)
-            if key not in schematic and key not in extracted:
+            if key not in schematic:
                 continue
-            if key not in schematic or key not in extracted:
-                sys.exit(f"compare_extracted.py: {row} at {corner} is in one run only")
+            if key not in extracted:
+                sys.exit(f"compare_extracted.py: {row} at {corner} is in the schematic run only")
             s, e = schematic[key], extracted[key]
             change = f"{(e - s) / abs(s) * 100:+.1f} %" if s else "-"
             lines.append(f"| {row} | {units[row]} | {corner} | {s:.4g} | {e:.4g} | {change} |")

@@ -155,7 +155,8 @@ Records too long for CI are make targets whose results are committed in doc/:
 
 | target | record |
 |---|---|
-| `make trim-curve` | trip point at every trim code (doc/trim_curve.md) |
+| `make trim-curve` | trip point at every trim code, from the trim_curve runs of `make test` (doc/trim_curve.md) |
+| `make preamp-budget` | pt_disc's preamplifier output capacitance itemised at slow, extracted (doc/preamp_budget.md) |
 | `make crossings` | each block's shortest bench at the crossings of the specified ranges (doc/crossings.md) |
 | `make compare-extracted` | schematic against extracted pt_disc, after `make test` (doc/extracted_table.md, explained in doc/extracted.md) |
 | `make model-linearity` | peak from 0.25 to 10 fC, transistors against the model (doc/model_linearity.md) |

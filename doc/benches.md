@@ -24,8 +24,9 @@ The table lists the files of each such testbench.
 | spread | `spread.dat`, `spread.lvl` | probes as for trim, VTH - centre (V) and the decision; `spread.lvl`: one line `mode M centre C shp S vcal V vref R vbl B code N` (mV but mode and code) | mode 1: residual_mv, base1_mv, vcal1_mv, code1; mode 0: trip0_mv, resid0_mv, vref0_mv, shp_vcal0_mv, code0 |
 
 The loop benches (csa_loop, shaper_loop, vcal_loop, vgf_loop), decision,
-powerup and vbl write no files. Their decks print pm_deg and ugf_mhz,
-decision_ns, vref_settle_us and base_settle_us, and vcal_err_mv, vref_err_mv
+memory, powerup and vbl write no files. Their decks print pm_deg and ugf_mhz,
+decision_ns, memory_mv with kick_vth_mv, kick_inp_mv, kick_vth_peak_mv and
+kick_vth_fc, vref_settle_us and base_settle_us, and vcal_err_mv, vref_err_mv
 and base_err_mv (the worst distance of VCAL, VREF and the resting shaper
 output from VBL in mode 1, over VBL 0.42, 0.45 and 0.48 V) themselves. shaper_loop also prints t_tau,
 the loop gain at 1/(2 pi tau). The channel deck also prints its own idd_ua,
@@ -50,10 +51,25 @@ that signoff gives them, in their own folder.
 The trip point is the midpoint between the highest probe that decided 0 and
 the lowest that decided 1. Probes that contradict each other (a 1 below a 0)
 are an error, not a trip point. trim, trim_curve and offset run one transient
-each and probe by bisection, three clock cycles a probe, reading DOUT 8 ns
-after the third CK rise. A trim code gets four more cycles to settle. Each trim
-code's bracket is set from the trip point of the code searched before it, so
-a step outside 0.5 to 6 mV fails the search rather than giving a figure.
+each and probe by bisection, reading DOUT 8 ns after a CK rise. trim and offset
+give a probe three clock cycles and a trim code four more to settle;
+trim_curve, the longest of them, gives a probe one cycle and a code two. Each
+trim code's bracket is set from the trip point of the code searched before
+it, so a step outside 0.5 to 6 mV fails the search rather than giving a
+figure.
+
+The memory bench uses the decision bench's sources. Each probe is two cycles
+at the trip point plus 20 mV (or minus 20 mV), then the probe level, decided at
+the third CK rise; memory_mv is the trip point after +20 mV minus the one after
+-20 mV, so a discriminator that favours its last decision prints a negative
+figure. A second run alternates -20 and +20 mV for eight cycles at the trip
+point, so every decision flips DOUT, and reads VTH and INP against their
+sources 0.3 ns before each CK rise: the largest magnitudes are kick_vth_mv and
+kick_inp_mv. kick_vth_fc is the largest charge that one decision puts on VTH
+in the 2.3 ns after its CK rise (into the 1 pF and out through the 10 kOhm).
+The INP step itself moves VTH, through the pair's common source and the
+VTH-side gate, so both residues include the input's own coupling and not only
+the latch's kick.
 
 The decision bench sets each input half a cycle before the CK rise that
 decides it, and each 1 mV level follows a 20 mV level of the opposite sign, so

@@ -230,93 +230,114 @@ loop bench can open the loop between them.
 
 ### 7.1 Input switches
 
-Six matched NMOS switches (4/0.13 um), three on each preamplifier input,
+Six matched NMOS switches (2/0.13 um), three on each preamplifier input,
 connect the inputs to INP and VTH, or both to VCAL while CAL is 1 in mode 0,
 or to INP and VBL while CAL is 1 in mode 1. Two NOR gates decode CAL and MODE
 into the select of each calibration pair, and the extra pair keeps the load of
-both inputs equal. Each is about 6.6 kOhm at slow, so the
-100 fF of the input pair settles within a nanosecond and recovers from the
-latch's kick. NMOS switches leak no well junction current into the inputs at
-85 C. Above about 0.6 V (a pulse top far above any threshold) a switch cuts off
-and holds its preamplifier input high until INP comes back. Their charge lands
-on VCAL, a low-impedance buffer output, never on VREF.
+both inputs equal. Each is about 13 kOhm at slow against 4 fF of pair gate.
+NMOS switches leak no well junction current into the inputs at 85 C. Above
+about 0.6 V (a pulse top far above any threshold) a switch cuts off and holds
+its preamplifier input high until INP comes back. Their charge lands on VCAL,
+a low-impedance buffer output, never on VREF.
 
 ### 7.2 Preamplifier
 
-A PMOS input pair on 20 uA (20/0.5 um in four fingers, weak inversion, gm/Id
-17 to 21) drives diode-connected NMOS loads that carry only about 5 uA,
-because bleed sinks beside them take 8 uA each. The loads' gm is then small
-against the pair's (gain about 4.3) while their Vgs holds the output common
-mode near 0.4 V, where the latch's PMOS inputs still work at slow. The gain is
-set by the settling of the outputs: after a decision with 20 mV of overdrive,
-the outputs must come back within the 12.5 ns half-cycle before the next
-decision, and a higher gain (5.3, with 9 uA sinks) left no room for the wiring
-of the drawn core at slow. The pair's bulks sit on their common source for
-headroom: inputs near 0.45 V put the source at about 0.93 V at slow. Each pair
-device has 10 um2 of gate (sigma(Vt) 0.7 mV), and the long bleed sinks add
-about 0.5 mV at the input. The trim DAC injects its currents into OUTP and
-OUTN.
+A PMOS input pair on 20 uA (6/0.15 um in two fingers, W/L 40, weak inversion)
+drives rppd loads of 36 kOhm a side, each split into two 18 kOhm halves. The
+gain, gm R, is about 4.2 at fast and 5 to 6 at slow. The outputs carry about
+12 fF each on the drawn core, so A C_out / gm_in is 0.4 ns at slow, and the
+whole input-to-output bandwidth, with the INP network, the resistor bodies
+and the middle nodes, gives 1.5 ns (doc/preamp_budget.md). Three choices set
+the design.
+
+- The pair is small (0.9 um2 of gate, sigma(Vt) about 2.3 mV, inside the trim
+  range). An INP step moves the pair's common source by about half, and the
+  common source couples into the VTH-side gate through its Cgs; on a
+  10 kOhm, 1 pF VTH line that charge is still there at the next decision.
+  Revision A's 10 um2 pair left 0.6 mV; this one leaves 0.1 mV.
+- The trim DAC feeds the middle nodes MP and MN. The latch kicks OUTP and
+  OUTN by about 100 mV common mode at each CK rise, and the DAC cells'
+  switched capacitance on those nodes turned that into a code-dependent
+  error; behind the upper 18 kOhm the DAC sees little of the kick.
+- Bleed sinks of 6 uA on MP and MN (from a 5 uA copy of IB_PRE) hold the
+  outputs near 0.31 V at slow, where the latch's PMOS inputs are strongly on.
+
+The pair's bulks sit on their common source for headroom: inputs near 0.47 V
+put the source at about 0.98 V at slow, and the tail keeps 0.1 V. At the trim
+curve's top codes, which trip with INP 37 mV above VTH, that falls to 70 mV,
+and at slow the tail then leaves saturation (the steps there grow by up to
+a quarter).
 
 ### 7.3 Latch
 
 The latch is a PMOS-input StrongARM whose inputs sit at the preamplifier's
-0.4 V common mode. It resets its outputs S and R low while CK is low and
-decides on the CK rise. Its input pair is small (2/0.13 um) because its gate
-charge is the kickback: the tail's step couples about 30 mV into the
-preamplifier outputs and about 0.25 fC into INP. S and R each drive one
-inverter, and the inverters drive a NAND set-reset latch whose inputs idle high,
-so DOUT holds through the reset half-cycle. The inverters are always in the same
-state while the latch decides, so S and R see equal loads whatever the stored
-decision is (a set-reset latch on S and R directly made each decision bias the
-next). Their weak NMOS puts their threshold above half the supply, clear of the
-common-mode rise of S and R before the latch regenerates. DOUT is buffered from
-QB, and a dummy inverter on Q loads both nodes alike.
+0.3 V output level. It resets its outputs S and R low while CK is low and
+decides on the CK rise. Its input pair (4/0.13 um), cross pairs and tail are
+twice revision A's, for the 1.08 V, -20 C corner; the input pair's charge
+lands on the 18 kOhm preamplifier outputs and no longer reaches VTH in any
+measurable amount (0.07 fC in the 2.3 ns after a CK rise). S and R each drive
+one inverter, and the inverters drive a NAND set-reset latch whose inputs idle
+high, so DOUT holds through the reset half-cycle. The inverters are always in
+the same state while the latch decides, so S and R see equal loads whatever
+the stored decision is (a set-reset latch on S and R directly made each
+decision bias the next). Their weak NMOS puts their threshold above half the
+supply, clear of the common-mode rise of S and R before the latch
+regenerates. DOUT is buffered from QB, and a dummy inverter on Q loads both
+nodes alike. Larger inverters or set-reset gates loaded S and R and made the
+decision slower.
 
 ### 7.4 Trim DAC
 
-The step must be a fixed input voltage at every corner: step = 2 I_u / gm,
-where gm is the preamplifier pair's. The unit current is therefore made from gm
-itself. A replica of the preamplifier pair and tail (same devices, same
-current) sees the voltage IREF x R between IREF and IRD on its gates, and the
-difference of its drain currents, gm IREF R, feeds a reference of 16 units, so
-I_u = gm IREF R / 16 and the step is IREF R / 8. Because IREF is the reference
-current itself, and not a mirror copy, the step follows the rppd sheet alone.
-The difference is taken by a 10 um long NMOS mirror and a cascode held by the
-replica's tail node, so the mirror's drains stay within a few tens of mV of each
-other at every corner.
+The step must be a fixed input voltage at every corner. A unit moved from MN
+to MP changes OUTP - OUTN by I_u R (it flows through the lower half only), or
+I_u / gm at the input, where gm is the preamplifier pair's. The unit current is
+therefore made from gm itself. A replica of the preamplifier pair and tail
+(same devices, same current) sees the voltage IREF x R between IREF and IRD on
+its gates, and the difference of its drain currents, gm IREF R, feeds a
+reference of 8 units through a mirror of ratio 1.08, so
+I_u = 1.08 gm IREF R / 8 and the step is about IREF R / 7.4 (2.1 to 2.4 mV).
+Because IREF is the reference current itself, and not a mirror copy, the step
+follows the rppd sheet and the pair's output level alone. The difference is
+taken by a 5 um long NMOS mirror and a cascode held by the replica's tail
+node, so the mirror's drains stay within a few tens of mV of each other at
+every corner.
 
-Every cell is built from one repeated unit: a PMOS source finger (0.5/10 um,
-5 um2, sigma(I_u) about 0.7 %) with one finger of each steering switch and one
+Every cell is built from one repeated unit: a PMOS source finger (0.5/8 um,
+4 um2, sigma(I_u) about 0.8 %) with one finger of each steering switch and one
 finger of each of its two switch drivers. Cell N is 2^N such fingers on one
-node, so its current, its capacitance on OUTP and OUTN and the strength of its
+node, so its current, its capacitance on MP and MN and the strength of its
 gate drive all scale with its weight. Cells of 1, 2, 4, 8 and 16 units steer
-into OUTN when their bit is 1 (raising the trip point) and into OUTP when it is
-0, so the difference is (2 code - 31) I_u and the trip point (code - 15.5)
-steps. Mixed device sizes, and one fixed-size driver for every bit, had given
-a mid-scale step error of up to 0.5 mV, because the latch's kickback then
-coupled into each cell out of proportion to its weight. The half-step unit adds
-one unit into OUTP while CAL is 1 and into VSS otherwise.
+into MN when their bit is 1 (raising the trip point) and into MP when it is 0,
+so the difference is (2 code - 31) I_u and the trip point (code - 15.5)
+steps. The half-step unit adds one unit into MP while CAL is 1 and into VSS
+otherwise.
 
 ### 7.5 Layout
 
 pt_disc is drawn by `layout/pt_disc.py` from the kit's PCells, placed and wired
-by explicit coordinates (90.5 x 100.5 um). The matching it needs is drawn as
-follows.
+by explicit coordinates (39.94 x 45.4 um, 1,813 um2). The script reads the
+four cell files and stops if a drawn size differs from the schematic's. The
+matching it needs is drawn as follows.
 
 | group | arrangement |
 |---|---|
-| preamplifier pair | two rows of single 5 um fingers, D A B B A D over D B A A B D, in their own well tied to the common source |
-| DAC replica pair | the same pattern and orientation beside the preamplifier pair, in its own well |
-| loads and bleed sinks | interdigitated rows with dummies at both ends, the loads split in halves and cross-coupled |
-| DAC | one row of upright source units, each under its own switch and driver unit; bits 4 to 1 in two mirrored groups about the centre, bit 0 at the centre, the reference units at both ends, dummies at the row ends |
-| latch | the S half mirrored about the axis for the R half, the set-reset latch and buffers in a stage of their own above it |
+| preamplifier pair | 2 x 2 common centroid with a dummy at each row end, in its own well tied to the common source; the latch sits straight above it on the same axis |
+| DAC replica pair | the same pattern in its own well, beside the DAC mirror (about 30 um from the preamplifier pair) |
+| load resistors | one band: dummy, xlp, xln, xln2, xlp2, dummy, so the P and N halves share a centroid and every resistor has neighbours on both sides; the dummies are rppd strips tied to VSS |
+| bleed sinks | interdigitated A B B A |
+| tail, replica tail and bias copies | xmt and xrt in common centroid in one PMOS row with xmb and xmbr |
+| DAC | one row of 40 source units (31 switched, the half-step unit and xref's 8) with two dummies at each end, each bit's units mirrored about the centre; switches and drivers in rows below the load band, away from OUTP and OUTN |
+| input capacitors | xcgp and xcgn side by side over the DAC, mirrored about one axis, their Metal5 lower plates one VSS sheet, their top plates wired up to the switch lanes by mirrored routes |
+| latch | the two halves mirrored about the axis, each half's nets on their own lanes, S and R each between the other and a CKB track |
 
-Substrate ties run in rows between the device rows, and every port is labelled
-on metal in the top cell. The outputs OUTP and OUTN carry about 29 and 32 fF of
-wiring (5.5 fF between them), and the DAC's cell nodes 11 fF or less, because
-the settling of these nodes sets the decision time at slow. The extracted
-netlist is simulated with its parallel fingers merged into one device each
-(`layout/merge_fingers.py`) and its shorted dummies dropped.
+Substrate and well ties run in rows between the device rows, and every port
+is labelled on metal in the top cell. The extracted netlist is simulated with
+its parallel fingers merged into one device each (`layout/merge_fingers.py`)
+and its shorted dummies dropped. Its wiring loads on the nodes that set the
+speed are small: OUTP and OUTN about 5.6 fF each (doc/preamp_budget.md), S and
+R 8.2 and 8.1 fF, X1 and X2 3.2 and 3.1 fF, GP and GN 6.7 and 7.0 fF besides
+their capacitors. MP and MN, behind the upper load resistors, carry 28 and
+23 fF with 12 fF between them, from the DAC's output tracks.
 
 ## 8. pt_afe and pt_channel
 

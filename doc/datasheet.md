@@ -7,8 +7,8 @@ chip on IHP SG13G2 at 1.2 V. A charge-sensitive amplifier (CSA) integrates the
 detector charge on a MIM feedback capacitor, a CR-RC shaper with pole-zero
 cancellation forms a pulse of about 20 mV/fC that peaks after about 225 ns, and
 a preamplifier-latch discriminator compares the pulse with the threshold VTH at
-every rise of the 40 MHz clock. A five-bit current DAC in the preamplifier
-loads trims the discriminator offset. The SystemVerilog controller pt_ctrl
+every rise of the 40 MHz clock. A five-bit current DAC at the middle of the
+preamplifier's resistor loads trims the discriminator offset. The SystemVerilog controller pt_ctrl
 finds the trim code by itself each time EN rises and then reports one HIT bit
 a clock cycle.
 
@@ -238,6 +238,28 @@ simulated, where the limit still holds. The range is an estimate.
 | fast | 0.435 | 0.423 | 1.02 | -0.02 | 0.00 | -0.02 | -0.04 | -0.02 | -0.04 | -0.02 | >= 288 |
 <!-- threshold_range.py: end -->
 
+### 7.1 Load on VTH
+
+VTH is a gate of the preamplifier pair behind an NMOS switch, with 30 fF of
+MIM to VSS on the inside. It draws no DC current, but each decision and each
+step of the shaper output move charge onto it. The memory testbench (VTH
+through 10 kOhm with 1 pF, pt_disc extracted) gives the figures below; the
+charge of a decision is taken over the 2.3 ns after its CK rise.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| charge of one decision on VTH, fC | 0.030 | 0.045 | 0.029 |
+| mean charge a clock cycle, decisions alternating, fC | +0.006 | -0.001 | -0.034 |
+| peak VTH excursion after a 40 mV INP step, mV on 1 pF | 0.47 | 0.16 | 0.71 |
+| VTH residue at the next decision, mV | 0.09 | 0.08 | 0.09 |
+
+The INP step dominates: the pair's common source follows the larger input,
+and its coupling through the VTH-side gate carries up to about 0.7 fC for a
+40 mV step. A VTH line shared by many channels sees the sum over the channels
+that step together, so its decoupling should hold that sum to the wanted
+error. For example, 256 channels stepping at once put about 180 fC on the
+line, and 180 pF holds the error to 1 mV.
+
 ## 8. Threshold spread and matrix mode
 
 The threshold that a VTH common to many channels sets differs from channel to
@@ -306,8 +328,7 @@ corners (make trim-curve, doc/trim_curve.md).
 ![Trim transfer curve](plots/trim_curve.png)
 
 The decision time is measured from CK to DOUT, each level following 20 mV of
-the other sign (make datasheet). At 0.5 mV the latch still decides as in the
-cycle before, so 1 mV is the smallest overdrive that is timed.
+the other sign (make datasheet).
 
 ![Decision time against overdrive](plots/decision_curve.png)
 

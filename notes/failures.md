@@ -159,6 +159,75 @@ Each failure met while designing: symptom, cause, fix.
   not the loop variable. Fix: loop variables in the const plot with names no
   net has, and the save list given again after each reset.
 
+## Discriminator, revision B (pt_disc)
+
+- Memory and VTH kick of revision A traced. Symptom: on the drawn core at
+  slow, memory -1.43 mV and a residue of 0.60 mV on VTH before the decision
+  after a 20 mV one (memory bench); the charge a cycle on VTH was 1.56 fC,
+  but only 0.05 fC of it in the 2.3 ns after a CK rise. Cause: not the
+  latch's kick. The 40 mV INP step at the CK fall moves the pair's common
+  source by about half, and TAIL couples into the VTH-side gate through its
+  Cgs (10 um2 of gate); VTH (10 kOhm, 1 pF) keeps that for the next decision.
+  The residue scaled with the gate area (0.55 mV at 10 um2, 0.19 at 4, 0.10
+  at 2, schematic, slow). Fix: a 6 um x 0.15 um pair (0.9 um2, W/L 40 as
+  before).
+- Small pair, slow latch. Symptom: with the small pair and revision A's
+  diode loads the 1 mV decision at slow took 1.9 ns (schematic). Cause: the
+  diode loads set the outputs at a Vgs (0.46 V at slow), where the latch's
+  PMOS inputs are weakly on, and a 4u x 0.3u pair put the tail in triode.
+  Fix: rppd loads (36 kOhm a side, gain 4.2 to 5.3) at about 0.35 V, latch
+  input, cross pairs and tail doubled: 1.25 ns.
+- Trim steps at half size with resistor loads. Symptom: trip points 1.0 mV
+  apart per code at fast (2.2 mV in a DC sweep of the outputs), and odd codes
+  unlike even ones. Cause: the latch kicks OUTP and OUTN by about 100 mV
+  common mode at every CK rise; with the DAC cells on those nodes, the
+  switched cells' capacitance (code dependent) turned it into a differential
+  error during the decision. Smaller DAC switches made it worse (0.7 mV).
+  Fix: each load split in two 18 kOhm halves with the DAC on the middle node
+  (MP, MN): trip steps equal the DC steps within 3 %, and a unit is twice
+  revision A's (xref 8 units).
+- Output common mode of the split load. Symptom: with the DAC on the middle
+  nodes the decision at slow went from 1.24 to 1.49 ns. Cause: the DAC's
+  7 uA a side raised the outputs to about 0.44 V. Fix: 6 uA bleed sinks on
+  the middle nodes (xbln, xblp from xmbr): 0.31 V and 1.20 ns (schematic).
+- Trim range at ss with bcs passives. Symptom: 24.4 mV (limit 25) with a
+  1.62 mV step. Cause: the step follows IREF x xrdv (rppd, 10 % low at bcs),
+  and the pair's gm moves with the output level. Fix: xnum 1.08 times xnu:
+  26 mV at ss_bcs, step 2.3 mV at slow.
+- Trim curve bowed at slow. Symptom: steps from 2.2 mV at code 0 to 2.8 mV
+  at code 31 (schematic, slow; INL 1.0 step, largest step error 0.18 step);
+  tt, fast and ss with bcs passives flat. Cause: the high codes trip at INP
+  up to 37 mV above VTH, which lifts the common source, and at 1.08 V with
+  VTH at 0.49 V (wcs) the tail keeps 70 mV: it leaves saturation. An ideal
+  tail gave flat steps (0.06 step). A tail three times wider gave 0.165 step,
+  a pair of W/L 53 to 67 no better; the short pair needs 40 mV more Vsg than
+  one of L 0.3 to 0.5 um, whose gate area would bring back the kick. Fix:
+  none yet; the largest step error stays below the 0.2 step of its row on
+  the schematic.
+
+- Trimmed offset beyond 2 mV at tt. Symptom: over 20 draws at tt every
+  trimmed offset was negative (-2.27 to -0.08 mV), four beyond the limit, and
+  one draw kept code 16 where 17 was right. Cause: the calibration sees both
+  preamplifier inputs on VCAL, the counting trip point sees INP through
+  2 kOhm and VTH on 1 pF. The latch's common-mode kick reaches GP and GN
+  through the pair's Cgd during the decision, and the unequal source
+  impedances made it a -1.13 mV offset at tt (nominal code-16 trip +0.02 mV
+  against +1.15 mV with equal sources), half a step against the
+  calibration. Fix: a 100 fF cap_cmim from each of GP and GN to VSS (trip
+  +1.07 mV, 20-draw worst 1.33 mV at tt). With 100 fF behind the 2 um input
+  switch, INP's side settled slowly at slow (the switch near cut-off at
+  0.5 V) and the memory grew to -0.18 mV; 4 um switches cost 0.12 mV of kick
+  residue at fast instead. With 60 fF (6.3 um square) the memory at slow was
+  -0.12 mV on the schematic but -0.23 mV on the drawn core (limit 0.2; -0.15
+  without the capacitors, -0.18 with 30 fF, -0.21 with 45 fF). Fix: 30 fF
+  (4.5 um square), 0.3 mV of the offset left at tt on the schematic.
+
+- Offset draw voided under trap on revision B. Symptom: draw 8 at tt stopped
+  at a CK rise (2.385 us) with "timestep too small", cause unrecorded. Cause:
+  numerical, at a latch decision, as before; the new core meets it at other
+  draws. Gear, a 0.25 ns step limit and trap at reltol 5e-5 each ran the draw
+  through. Fix: the offset bench integrates trapezoidally at reltol 5e-5.
+
 ## Layout (layout/pt_disc.py)
 
 - Contacts of the bit inverters too close (Cnt.b). Symptom: 6 Cnt.b errors,
@@ -234,6 +303,24 @@ Each failure met while designing: symptom, cause, fix.
   and one driver, grouped by bit in one row, with the bit's C, SB and ST nets
   joined on tracks. LVS merges the parallel fingers into the cell file's
   devices.
+
+- Revision B: the kit's ntap1 cell brings nBuLay. Symptom: 1.5 to 3.2 um
+  spacing errors against other wells and ties in the compact floorplan.
+  Cause: ntap1 draws nBuLay, whose rules keep other wells away. Fix: the
+  NWell ties are drawn in the script, without nBuLay.
+- Revision B: X2 shorted to VDD. Symptom: DRC clean, LVS showed X2 and VDD
+  as one net. Cause: two Metal3 lanes of the two nets overlapped and merged.
+  Fix: the X2 lane moved.
+- Revision B: dummy load strips extracted as resistors. Symptom: LVS failed
+  on a resistor with one end floating. Cause: Magic extracts the grounded
+  dummy rppd strips as rppd. Fix: both ends of each dummy tied to VSS.
+- Revision B: PMOS mirror contact strip across its source strips. Symptom:
+  found on the plot, not by DRC. Cause: the gate contact strip of the mirror
+  row crossed its VDD source strips. Fix: a single gate contact.
+- Revision B: a failing layout script looked like a good build. Symptom:
+  `klayout -r` exited 0 after the script raised SystemExit with a message.
+  Cause: KLayout treats SystemExit as a normal end. Fix: the script raises
+  ordinary exceptions, which make klayout exit non-zero.
 
 ## Controller and measurement (rtl/, meas/)
 
