@@ -111,7 +111,7 @@ work that will bring it is named beside it.
      - the self-trim leaves the threshold spread between channels at the baseline's spread, about 9 mV rms (VREF's own mismatch), against a VTH common to every channel
      - high
      - matrix mode (MODE = 1): the VCAL buffer follows a baseline reference VBL common to the chip, and during CAL the discriminator compares the live shaper output with VBL, so the trim takes up the shaper's and buffer's offsets with its own; mode 0 stays the specification's channel
-     - own rows spread_residual and spread_residual_sigma (spread bench, 20 draws of the whole front end, every corner; the sigma row is met at tt and fast and pending at slow, 0.78 mV against 0.7, after three attempts), spread_baseline, spread_trip0_sigma (mode 0 at tt, stretch); vbl_vcal with fault vbl_select_stuck; matrix_* rows (channel bench in mode 1); make spread-record (doc/threshold_spread.md); make model-spread (doc/model_spread.md)
+     - own rows spread_residual and spread_residual_sigma (spread bench, 20 draws of the whole front end, every corner; with the discriminator's revision B the sigma row is met at slow and fast, 0.63 and 0.61 mV, and pending at tt, 0.74 mV against 0.7, after four attempts), spread_baseline, spread_trip0_sigma (mode 0 at tt, stretch); vbl_vcal with fault vbl_select_stuck; matrix_* rows (channel bench in mode 1); make spread-record (doc/threshold_spread.md); make model-spread (doc/model_spread.md)
    * - R19
      - the discriminator remembers its last decision, about 1.5 mV at the input at slow, extracted
      - high

@@ -66,6 +66,9 @@ def load_config(config_path):
     return rows + cfg.get("spec", []), no_corners
 
 
+LAYOUT_FIGURES = ("area_um2", "width_um", "height_um", "wiring_fF")
+
+
 def read_values(path):
     """{row: {corner: [values]}} and {row: netlist} from a values.csv."""
     values, netlists = {}, {}
@@ -144,6 +147,10 @@ def collect(build):
             if row["figure"].split(".")[0] in no_corners:
                 row = dict(row, corners=["tt"])
             per = values.get(row["name"], {})
+            if row["figure"].split(".")[-1] in LAYOUT_FIGURES:
+                # measured on the drawn cell, at no corner: given as typical
+                row = dict(row, corners=["tt"])
+                per = {"tt": [v for vs in per.values() for v in vs]} if per else {}
             cols = {}
             for corner, vs in per.items():
                 cols[CROSSING_COLUMN.get(corner, corner)] = worst(vs, row)

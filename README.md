@@ -15,9 +15,10 @@ baseline on the channel's own reference VREF) and matrix mode (mode 1), in
 which the baseline of every channel of a chip sits on one reference VBL and
 the calibration trims the whole threshold against it. Over 20 mismatch draws
 of the whole front end, matrix mode brings the threshold spread that a common
-VTH sees from 6.7 to 10.5 mV rms (2,000 to 3,400 e-) to 0.58 to 0.78 mV rms
-(175 to 256 e-), noise during the calibration left out (doc/threshold_spread.md;
-the model adds that noise in doc/model_spread.md).
+VTH sees from 6.7 to 10.5 mV rms (2,000 to 3,400 e-) to 0.61 to 0.74 mV rms
+(about 180 to 230 e-), noise during the calibration left out (the sign-off
+run; doc/threshold_spread.md holds the record of the discriminator's revision
+A, and the model adds that noise in doc/model_spread.md).
 
 ```
       IREF (5 uA), VBL, MODE
@@ -46,7 +47,7 @@ the model adds that noise in doc/model_spread.md).
 The table below holds every row of the sign-off configurations with the worst
 value at each corner (and over the 20 mismatch seeds of the offset and spread
 rows, or their sigma where the row says so) from
-the last whole run (`make test` on a clean clone, 36 min wall on 8 cores), as
+the last whole run (`make test` on a clean clone, 45 min wall on 8 cores), as
 written to `build/signoff/<configuration>/spec/values.csv` and turned into this
 table by `scripts/results_table.py` (`make results`). The source column
 says where a figure comes from. Every transistor bench holds pt_disc (at least
@@ -65,20 +66,20 @@ controller's rows come from Icarus (RTL) and from the routed layout.
 | missed_hits | Frames with a 2 fC pulse and no hit (of 4), threshold 1 fC | <= 0 frames | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
 | false_hits | Empty frames with a hit (of 4), threshold 1 fC | <= 0 frames | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
 | early_hits | Hits before calibration is done, a pulse arriving during calibration | <= 0 hits | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
-| supply_current | Supply current | <= 500 uA | 432.6 | - | - | schematic, pt_disc extracted | pace_tally: channel |
+| supply_current | Supply current | <= 500 uA | 440.1 | - | - | schematic, pt_disc extracted | pace_tally: channel |
 | hits_typical | Frames wrong, fixed trim code (4 with 2 fC, 4 empty, threshold 1 fC) | <= 0 frames | 0 | - | - | schematic, pt_disc extracted | pace_tally: frames |
-| offset_trimmed | Discriminator offset after calibration, at the shaper output | <= 2 mV | 1.016 | 1.016 | 1.016 | schematic, pt_disc extracted | pace_tally: offset |
-| offset_untrimmed | Discriminator offset before calibration (inside the trim range) | <= 25 mV (stretch) | 5.547 | 4.297 | 7.734 | schematic, pt_disc extracted | pace_tally: offset |
-| gain | Conversion gain at the shaper peak | 15 to 25 mV/fC | 20.04 | 18.99 | 20.76 | schematic, pt_disc extracted | pace_tally: pulse |
+| offset_trimmed | Discriminator offset after calibration, at the shaper output | <= 2 mV | 1.328 | 1.328 | 1.484 | schematic, pt_disc extracted | pace_tally: offset |
+| offset_untrimmed | Discriminator offset before calibration (inside the trim range) | <= 25 mV (stretch) | 10.08 | 8.047 | 14.92 | schematic, pt_disc extracted | pace_tally: offset |
+| gain | Conversion gain at the shaper peak | 15 to 25 mV/fC | 20.04 | 18.99 | 20.75 | schematic, pt_disc extracted | pace_tally: pulse |
 | peaking | Peaking time | 150 to 300 ns | 225 | 264.5 | 190.5 | schematic, pt_disc extracted | pace_tally: pulse |
-| enc | ENC, 1 pF detector (.noise estimate; discriminator as load) | <= 250 e- rms | 141 | 119.4 | 172 | schematic, pt_disc extracted | pace_tally: noise |
-| enc_stretch | ENC, stretch | <= 150 e- rms (stretch) | 141 | 119.4 | 172 | schematic, pt_disc extracted | pace_tally: noise |
-| csa_phase_margin | CSA feedback loop phase margin | >= 60 deg | 77.94 | 73.87 | 84.32 | schematic, pt_disc extracted | pace_tally: csa_loop |
-| shaper_phase_margin | Shaper feedback loop phase margin | >= 60 deg | 83.94 | 84.14 | 83.76 | schematic, pt_disc extracted | pace_tally: shaper_loop |
-| trim_range | Trim range, smaller of the two ends, at the shaper output | >= 25 mV | 32.22 | 35.04 | 30.52 | schematic, pt_disc extracted | pace_tally: trim |
-| decision | Latch decision at 1 mV overdrive | <= 3 ns | - | 2.95 | - | schematic, pt_disc extracted | pace_tally: decision |
-| decision_stretch | Latch decision at 1 mV overdrive, stretch | <= 1.5 ns (stretch) | - | 2.95 | - | schematic, pt_disc extracted | pace_tally: decision |
-| model_agreement | Channel model against transistors, peak amplitude | <= 5 % | 0.8884 | 1.004 | 3.059 | model | pace_tally: model |
+| enc | ENC, 1 pF detector (.noise estimate; discriminator as load) | <= 250 e- rms | 141 | 119.4 | 172.1 | schematic, pt_disc extracted | pace_tally: noise |
+| enc_stretch | ENC, stretch | <= 150 e- rms (stretch) | 141 | 119.4 | 172.1 | schematic, pt_disc extracted | pace_tally: noise |
+| csa_phase_margin | CSA feedback loop phase margin | >= 60 deg | 77.92 | 73.86 | 84.32 | schematic, pt_disc extracted | pace_tally: csa_loop |
+| shaper_phase_margin | Shaper feedback loop phase margin | >= 60 deg | 83.84 | 84.07 | 83.68 | schematic, pt_disc extracted | pace_tally: shaper_loop |
+| trim_range | Trim range, smaller of the two ends, at the shaper output | >= 25 mV | 34.56 | 37.07 | 33.45 | schematic, pt_disc extracted | pace_tally: trim |
+| decision | Latch decision at 1 mV overdrive | <= 3 ns | - | 1.329 | - | schematic, pt_disc extracted | pace_tally: decision |
+| decision_stretch | Latch decision at 1 mV overdrive, stretch | <= 1.5 ns (stretch) | - | 1.329 | - | schematic, pt_disc extracted | pace_tally: decision |
+| model_agreement | Channel model against transistors, peak amplitude | <= 5 % | 0.8933 | 1.007 | 3.062 | model | pace_tally: model |
 | logic_bench | Controller self-checking bench failures | <= 0 | 0 | - | - | RTL (Icarus) | pace_tally: logic |
 | logic_reset | Unknown outputs after reset | <= 0 | 0 | - | - | RTL (Icarus) | pace_tally: logic |
 | flow_setup | Controller worst setup slack, slow and fast | >= 0 ns | 8.835 | - | - | routed controller | pace_tally: flow |
@@ -89,27 +90,34 @@ controller's rows come from Icarus (RTL) and from the routed layout.
 | matrix_false_hits | Mode 1: empty frames with a hit (of 4), threshold 1 fC | <= 0 frames | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
 | matrix_early_hits | Mode 1: hits before calibration is done | <= 0 hits | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
 | matrix_settle_hits | Mode 1: HIT rises from the last CAL_DONE to the first frame, a 10 fC pulse just after the last vote | <= 0 hits | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
-| vcal_phase_margin | VCAL buffer loop phase margin, calibration switches closed | >= 60 deg | 69.88 | 71.27 | 68.9 | schematic, pt_disc extracted | pace_tally: vcal_loop |
+| vcal_phase_margin | VCAL buffer loop phase margin, calibration switches closed | >= 60 deg | 71.15 | 74.96 | 69.95 | schematic, pt_disc extracted | pace_tally: vcal_loop |
 | vgf_phase_margin | VGF replica loop phase margin | >= 60 deg | 90.86 | 100.7 | 91.83 | schematic, pt_disc extracted | pace_tally: vgf_loop |
-| trim_dnl | Largest deviation of a step between codes 14 and 18 from the mean step | <= 0.2 step | 0.01996 | 0.0783 | 0.0208 | schematic, pt_disc extracted | pace_tally: trim |
+| trim_dnl | Largest deviation of a step between codes 14 and 18 from the mean step | <= 0.1 step | 0.01833 | 0.04134 | 0.0166 | schematic, pt_disc extracted | pace_tally: trim |
+| trim_curve_dnl | Largest deviation of any of the 31 steps from the mean step (R21) | <= 0.2 step | 0.07689 | 0.1615 | 0.03214 | schematic, pt_disc extracted | pace_tally: trim_curve |
+| memory | Trip point after a +20 mV decision minus after a -20 mV one | -0.2 to 0.2 mV | -0.1318 | -0.1685 | -0.1025 | schematic, pt_disc extracted | pace_tally: memory |
+| kick_vth | Residue on VTH (10 kOhm, 1 pF) just before the decision after a 20 mV one | <= 0.2 mV | 0.09447 | 0.0804 | 0.09114 | schematic, pt_disc extracted | pace_tally: memory |
+| kick_inp | Residue on INP (2 kOhm) just before the decision after a 20 mV one | <= 0.2 mV | 0.0003472 | 0.001109 | 0.0003582 | schematic, pt_disc extracted | pace_tally: memory |
 | vref_powerup | VREF within 1 mV of its final value after a supply ramp (EN may rise 1.5 ms after a valid supply) | <= 1500 us | 816.3 | 1065 | 600.6 | schematic, pt_disc extracted | pace_tally: powerup |
-| baseline_powerup | Shaper baseline within 1 mV of its final value after a supply ramp | <= 1500 us | 829.9 | 1079 | 612.5 | schematic, pt_disc extracted | pace_tally: powerup |
+| baseline_powerup | Shaper baseline within 1 mV of its final value after a supply ramp | <= 1500 us | 830 | 1079 | 612.6 | schematic, pt_disc extracted | pace_tally: powerup |
 | settle_hits | HIT rises from the last CAL_DONE to the first frame, a 10 fC pulse 400 ns before it (R14) | <= 0 hits | 0 | 0 | 0 | schematic, pt_disc extracted | pace_tally: channel |
 | lu_b | Pieces of N+ active in PWell farther than 20 um from a ptap (LU.b) | <= 0 | 0 | - | - | drawn layout | pace_tally: rules |
 | wide_metal_space | Places closer than the wide-line space, Metal1 to Metal5 and TopMetal2 | <= 0 | 0 | - | - | drawn layout | pace_tally: rules |
-| model_gain | Channel model's conversion gain, from its own 1 fC pulse | 15 to 25 mV/fC | 20.04 | 18.99 | 20.76 | model | pace_tally: model |
+| model_gain | Channel model's conversion gain, from its own 1 fC pulse | 15 to 25 mV/fC | 20.04 | 18.99 | 20.75 | model | pace_tally: model |
 | model_peaking | Channel model's peaking time, from its own 1 fC pulse | 150 to 300 ns | 225 | 264.5 | 190.5 | model | pace_tally: model |
-| model_trim_range | Channel model's trim range, smaller end, by bisection on its own comparator | >= 25 mV | 32.2 | 34.97 | 30.52 | model | pace_tally: model |
-| model_trim_dnl | Channel model's largest step error between codes 14 and 18, by bisection on its own comparator | <= 0.2 step | 0.03011 | 0.05236 | 0.02078 | model | pace_tally: model |
-| model_enc | Channel model's ENC, from the rms of its own noise | <= 250 e- rms | 140.8 | 119.3 | 171.8 | model | pace_tally: model |
-| spread_residual | Mode 1: threshold flip point - VBL after calibration, whole front end, every draw | -2 to 2 mV | -1.05 | 1.25 | -0.95 | schematic, pt_disc extracted | pace_tally: spread |
-| spread_residual_sigma | Mode 1: rms spread of the flip point over the draws | <= 0.7 mV | 0.6483 | 0.7776 | 0.5821 | schematic, pt_disc extracted | pace_tally: spread |
-| spread_baseline | Mode 1: resting shaper output - VBL before calibration, every draw (trim headroom) | -15 to 15 mV | 4.711 | 3.176 | 9.751 | schematic, pt_disc extracted | pace_tally: spread |
-| spread_trip0_sigma | Mode 0: rms spread of the VTH at the flip point over the draws | <= 0.7 mV (stretch) | 8.641 | - | - | schematic, pt_disc extracted | pace_tally: spread |
+| model_trim_range | Channel model's trim range, smaller end, by bisection on its own comparator | >= 25 mV | 34.45 | 37.09 | 33.42 | model | pace_tally: model |
+| model_trim_dnl | Channel model's largest step error between codes 14 and 18, by bisection on its own comparator | <= 0.2 step | 0.02639 | 0.04157 | 0.01622 | model | pace_tally: model |
+| model_enc | Channel model's ENC, from the rms of its own noise | <= 250 e- rms | 140.9 | 119.3 | 171.9 | model | pace_tally: model |
+| spread_residual | Mode 1: threshold flip point - VBL after calibration, whole front end, every draw | -2 to 2 mV | 1.25 | 1.25 | 1.25 | schematic, pt_disc extracted | pace_tally: spread |
+| spread_residual_sigma | Mode 1: rms spread of the flip point over the draws | <= 0.7 mV | 0.7405 | 0.627 | 0.6069 | schematic, pt_disc extracted | pace_tally: spread |
+| spread_baseline | Mode 1: resting shaper output - VBL before calibration, every draw (trim headroom) | -15 to 15 mV | 4.724 | 3.179 | 9.779 | schematic, pt_disc extracted | pace_tally: spread |
+| spread_trip0_sigma | Mode 0: rms spread of the VTH at the flip point over the draws | <= 0.7 mV (stretch) | 8.548 | - | - | schematic, pt_disc extracted | pace_tally: spread |
 | vbl_vcal | Mode 1: VCAL - VBL, largest magnitude over VBL 0.42 to 0.48 V | <= 5 mV | 1.61 | 0.6491 | 2.826 | schematic, pt_disc extracted | pace_tally: vbl |
-| decision | Latch decision at 1 mV overdrive, extracted | <= 3 ns | - | 2.948 | - | extracted | pt_disc: decision |
-| trim_range | Trim range, smaller of the two ends, at the shaper output | >= 25 mV | - | 28.28 | 35.63 | schematic, pt_disc extracted | crossings: trim |
-| trim_dnl | Largest deviation of a step between codes 14 and 18 from the mean step | <= 0.2 step | - | 0.1073 | 0.02507 | schematic, pt_disc extracted | crossings: trim |
+| decision | Latch decision at 1 mV overdrive, extracted | <= 3 ns | - | 1.326 | - | extracted | pt_disc: decision |
+| decision_fast_latch | Latch decision at 1 mV overdrive, the stretch figure held as a row | <= 1.5 ns | - | 1.326 | - | extracted | pt_disc: decision |
+| area | Drawn area of the discriminator core | <= 2500 um2 | 1813 | - | - | extracted | pt_disc: pt_disc |
+| trim_range | Trim range, smaller of the two ends, at the shaper output | >= 25 mV | - | 28.02 | 38.87 | schematic, pt_disc extracted | crossings: trim |
+| trim_dnl | Largest deviation of a step between codes 14 and 18 from the mean step | <= 0.1 step | - | 0.006199 | 0.02004 | schematic, pt_disc extracted | crossings: trim |
+| trim_curve_dnl | Largest deviation of any of the 31 steps from the mean step (R21) | <= 0.2 step | - | 0.02954 | 0.02978 | schematic, pt_disc extracted | crossings: trim_curve |
 <!-- results_table.py corners: end -->
 
 The crossings at ss with bcs passives and ff with wcs passives stand in the
@@ -139,17 +147,17 @@ the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the sign-off command
 this project is judged by. `signoff run` ends with its verdict on the last
 line, and only **SIGNOFF PASS** is signed off. Today `signoff/pt_disc.toml`
 and `signoff/crossings.toml` end SIGNOFF PASS, and `signoff/pace_tally.toml`
-ends SIGNOFF OPEN: its one miss, the mode-1 residual sigma at slow (0.78 mV
+ends SIGNOFF OPEN: its one miss, the mode-1 residual sigma at tt (0.74 mV
 against 0.7), stands in `signoff/pending`, which `make test` prints last.
 
-CI took 36 minutes (2,144 s for `make test`) on 8 cores on a clean clone with
-an empty HOME, above its 30-minute aim and within 45 minutes. Matrix mode
-brings 80 runs of the spread bench (about a minute each) and the channel bench
-in mode 1 at three corners (about 10 minutes each, started first among the
-project's own rows). The model
-bench at the slow corner takes 7 minutes, because the trim probes there keep
-three clock cycles each (one cycle moves the trip points by up to 0.5 mV on
-ss devices), and it runs again for the planted model fault.
+CI took 44.6 minutes (2,673 s for `make test`) on 8 cores on a clean clone with
+an empty HOME, above its 30-minute aim and within the 45 minutes allowed.
+Matrix mode brings 80 runs of the spread bench (about a minute each) and the
+channel bench in mode 1 at three corners (about 10 minutes each, started
+first among the project's own rows). The discriminator's revision B adds the
+memory bench at three corners and the 32-code trim curve at five (three
+corners and both crossings, about 7 minutes each), and the model bench runs
+again for the planted model fault.
 
 Records too long for CI are make targets whose results are committed in doc/:
 

@@ -118,17 +118,17 @@ channel in matrix mode, and every other row holds it in mode 0.
 | Frames with a 2 fC pulse and no hit (of 4), threshold 1 fC | 0 | 0 | 0 | <= 0 frames | schematic, pt_disc extracted | channel |
 | Empty frames with a hit (of 4), threshold 1 fC | 0 | 0 | 0 | <= 0 frames | schematic, pt_disc extracted | channel |
 | Hits before calibration is done, a pulse arriving during calibration | 0 | 0 | 0 | <= 0 hits | schematic, pt_disc extracted | channel |
-| Supply current | - | 432.6 | - | <= 500 uA | schematic, pt_disc extracted | channel |
+| Supply current | - | 440.1 | - | <= 500 uA | schematic, pt_disc extracted | channel |
 | Frames wrong, fixed trim code (4 with 2 fC, 4 empty, threshold 1 fC) | - | 0 | - | <= 0 frames | schematic, pt_disc extracted | frames |
-| Discriminator offset after calibration, at the shaper output | 1.016 | 1.016 | 1.016 | <= 2 mV | schematic, pt_disc extracted | offset |
-| Conversion gain at the shaper peak | 18.99 | 20.04 | 20.76 | 15 to 25 mV/fC | schematic, pt_disc extracted | pulse |
+| Discriminator offset after calibration, at the shaper output | 1.328 | 1.328 | 1.484 | <= 2 mV | schematic, pt_disc extracted | offset |
+| Conversion gain at the shaper peak | 18.99 | 20.04 | 20.75 | 15 to 25 mV/fC | schematic, pt_disc extracted | pulse |
 | Peaking time | 190.5 | 225 | 264.5 | 150 to 300 ns | schematic, pt_disc extracted | pulse |
-| ENC, 1 pF detector (.noise estimate; discriminator as load) | 119.4 | 141 | 172 | <= 250 e- rms | schematic, pt_disc extracted | noise |
-| CSA feedback loop phase margin | 73.87 | 77.94 | 84.32 | >= 60 deg | schematic, pt_disc extracted | csa_loop |
-| Shaper feedback loop phase margin | 83.76 | 83.94 | 84.14 | >= 60 deg | schematic, pt_disc extracted | shaper_loop |
-| Trim range, smaller of the two ends, at the shaper output | 30.52 | 32.22 | 35.04 | >= 25 mV | schematic, pt_disc extracted | trim |
-| Latch decision at 1 mV overdrive | 2.95 | - | 2.95 | <= 3 ns | schematic, pt_disc extracted | decision |
-| Channel model against transistors, peak amplitude | 0.8884 | 0.8884 | 3.059 | <= 5 % | model | model |
+| ENC, 1 pF detector (.noise estimate; discriminator as load) | 119.4 | 141 | 172.1 | <= 250 e- rms | schematic, pt_disc extracted | noise |
+| CSA feedback loop phase margin | 73.86 | 77.92 | 84.32 | >= 60 deg | schematic, pt_disc extracted | csa_loop |
+| Shaper feedback loop phase margin | 83.68 | 83.84 | 84.07 | >= 60 deg | schematic, pt_disc extracted | shaper_loop |
+| Trim range, smaller of the two ends, at the shaper output | 33.45 | 34.56 | 37.07 | >= 25 mV | schematic, pt_disc extracted | trim |
+| Latch decision at 1 mV overdrive | 1.329 | - | 1.329 | <= 3 ns | schematic, pt_disc extracted | decision |
+| Channel model against transistors, peak amplitude | 0.8933 | 0.8933 | 3.062 | <= 5 % | model | model |
 | Controller self-checking bench failures | - | 0 | - | <= 0 | RTL (Icarus) | logic |
 | Unknown outputs after reset | - | 0 | - | <= 0 | RTL (Icarus) | logic |
 | Controller worst setup slack, slow and fast | - | 8.835 | - | >= 0 ns | routed controller | flow |
@@ -139,24 +139,30 @@ channel in matrix mode, and every other row holds it in mode 0.
 | Mode 1: empty frames with a hit (of 4), threshold 1 fC | 0 | 0 | 0 | <= 0 frames | schematic, pt_disc extracted | channel |
 | Mode 1: hits before calibration is done | 0 | 0 | 0 | <= 0 hits | schematic, pt_disc extracted | channel |
 | Mode 1: HIT rises from the last CAL_DONE to the first frame, a 10 fC pulse just after the last vote | 0 | 0 | 0 | <= 0 hits | schematic, pt_disc extracted | channel |
-| VCAL buffer loop phase margin, calibration switches closed | 68.9 | 69.88 | 71.27 | >= 60 deg | schematic, pt_disc extracted | vcal_loop |
+| VCAL buffer loop phase margin, calibration switches closed | 69.95 | 71.15 | 74.96 | >= 60 deg | schematic, pt_disc extracted | vcal_loop |
 | VGF replica loop phase margin | 90.86 | 90.86 | 100.7 | >= 60 deg | schematic, pt_disc extracted | vgf_loop |
-| Largest deviation of a step between codes 14 and 18 from the mean step | 0.01996 | 0.01996 | 0.0783 | <= 0.2 step | schematic, pt_disc extracted | trim |
+| Largest deviation of a step between codes 14 and 18 from the mean step | 0.0166 | 0.01833 | 0.04134 | <= 0.1 step | schematic, pt_disc extracted | trim |
+| Largest deviation of any of the 31 steps from the mean step (R21) | 0.03214 | 0.07689 | 0.1615 | <= 0.2 step | schematic, pt_disc extracted | trim_curve |
+| Trip point after a +20 mV decision minus after a -20 mV one | -0.1685 | -0.1318 | -0.1025 | -0.2 to 0.2 mV | schematic, pt_disc extracted | memory |
+| Residue on VTH (10 kOhm, 1 pF) just before the decision after a 20 mV one | 0.0804 | 0.09447 | 0.09447 | <= 0.2 mV | schematic, pt_disc extracted | memory |
+| Residue on INP (2 kOhm) just before the decision after a 20 mV one | 0.0003472 | 0.0003472 | 0.001109 | <= 0.2 mV | schematic, pt_disc extracted | memory |
 | VREF within 1 mV of its final value after a supply ramp (EN may rise 1.5 ms after a valid supply) | 600.6 | 816.3 | 1065 | <= 1500 us | schematic, pt_disc extracted | powerup |
-| Shaper baseline within 1 mV of its final value after a supply ramp | 612.5 | 829.9 | 1079 | <= 1500 us | schematic, pt_disc extracted | powerup |
+| Shaper baseline within 1 mV of its final value after a supply ramp | 612.6 | 830 | 1079 | <= 1500 us | schematic, pt_disc extracted | powerup |
 | HIT rises from the last CAL_DONE to the first frame, a 10 fC pulse 400 ns before it (R14) | 0 | 0 | 0 | <= 0 hits | schematic, pt_disc extracted | channel |
 | Pieces of N+ active in PWell farther than 20 um from a ptap (LU.b) | - | 0 | - | <= 0 | drawn layout | rules |
 | Places closer than the wide-line space, Metal1 to Metal5 and TopMetal2 | - | 0 | - | <= 0 | drawn layout | rules |
-| Channel model's conversion gain, from its own 1 fC pulse | 18.99 | 20.04 | 20.76 | 15 to 25 mV/fC | model | model |
+| Channel model's conversion gain, from its own 1 fC pulse | 18.99 | 20.04 | 20.75 | 15 to 25 mV/fC | model | model |
 | Channel model's peaking time, from its own 1 fC pulse | 190.5 | 225 | 264.5 | 150 to 300 ns | model | model |
-| Channel model's trim range, smaller end, by bisection on its own comparator | 30.52 | 32.2 | 34.97 | >= 25 mV | model | model |
-| Channel model's largest step error between codes 14 and 18, by bisection on its own comparator | 0.02078 | 0.03011 | 0.05236 | <= 0.2 step | model | model |
-| Channel model's ENC, from the rms of its own noise | 119.3 | 140.8 | 171.8 | <= 250 e- rms | model | model |
-| Mode 1: threshold flip point - VBL after calibration, whole front end, every draw | -1.05 | -1.05 | 1.25 | -2 to 2 mV | schematic, pt_disc extracted | spread |
-| Mode 1: rms spread of the flip point over the draws | 0.5821 | 0.6483 | 0.7776 | <= 0.7 mV | schematic, pt_disc extracted | spread |
-| Mode 1: resting shaper output - VBL before calibration, every draw (trim headroom) | 3.176 | 4.711 | 9.751 | -15 to 15 mV | schematic, pt_disc extracted | spread |
+| Channel model's trim range, smaller end, by bisection on its own comparator | 33.42 | 34.45 | 37.09 | >= 25 mV | model | model |
+| Channel model's largest step error between codes 14 and 18, by bisection on its own comparator | 0.01622 | 0.02639 | 0.04157 | <= 0.2 step | model | model |
+| Channel model's ENC, from the rms of its own noise | 119.3 | 140.9 | 171.9 | <= 250 e- rms | model | model |
+| Mode 1: threshold flip point - VBL after calibration, whole front end, every draw | 1.25 | 1.25 | 1.25 | -2 to 2 mV | schematic, pt_disc extracted | spread |
+| Mode 1: rms spread of the flip point over the draws | 0.6069 | 0.7405 | 0.7405 | <= 0.7 mV | schematic, pt_disc extracted | spread |
+| Mode 1: resting shaper output - VBL before calibration, every draw (trim headroom) | 3.179 | 4.724 | 9.779 | -15 to 15 mV | schematic, pt_disc extracted | spread |
 | Mode 1: VCAL - VBL, largest magnitude over VBL 0.42 to 0.48 V | 0.6491 | 1.61 | 2.826 | <= 5 mV | schematic, pt_disc extracted | vbl |
-| Latch decision at 1 mV overdrive, extracted | 2.948 | - | 2.948 | <= 3 ns | extracted | decision |
+| Latch decision at 1 mV overdrive, extracted | 1.326 | - | 1.326 | <= 3 ns | extracted | decision |
+| Latch decision at 1 mV overdrive, the stretch figure held as a row | 1.326 | - | 1.326 | <= 1.5 ns | extracted | decision |
+| Drawn area of the discriminator core | - | 1813 | - | <= 2500 um2 | extracted | pt_disc |
 <!-- results_table.py range: end -->
 
 ## 5. Calibration sequence and timing
@@ -217,6 +223,10 @@ where the discriminator stops deciding reliably between 250 and 275 mV above
 VREF (VTH near 0.73 V on a 1.08 V supply). At typical and fast the drift stays
 below 0.3 mV up to the highest level simulated.
 
+The table below was made with the discriminator's revision A (make datasheet
+was not rerun for revision B, whose pair needs more gate-source voltage, so
+the slow corner's range is expected lower).
+
 <!-- threshold_range.py: begin -->
 <!-- generated by scripts/threshold_range.py from build/threshold/spec/threshold (make datasheet) and build/signoff/pace_tally/spec (last sign-off run) -->
 
@@ -274,7 +284,10 @@ The spread testbench holds the whole front end with the extracted
 discriminator and pt_ctrl, and a quiet detector. Each of 20 mismatch draws
 calibrates, and the VTH at which the decision flips is then found within
 0.1 mV with the shaper at rest. The table gives the spread of each mode
-(make spread-record, doc/threshold_spread.md). The mode-1 figure is given
+(make spread-record, doc/threshold_spread.md) as recorded with the
+discriminator's revision A; the record was not rerun for revision B. The
+sign-off run of revision B gives a mode-1 sigma of 0.74, 0.63 and 0.61 mV at
+tt, slow and fast, every draw within -1.05 to +1.25 mV. The mode-1 figure is given
 against VBL, and the mode-0 figure about the mean of the draws, which is what
 a common VTH sees. The testbench has no noise, so the noise during the votes
 is not in this table.
@@ -300,9 +313,10 @@ well within the noise's correlation time of about one peaking time. The
 channel model adds it over 1,000 draws at each corner (make model-spread,
 doc/model_spread.md). With the noise on, the model's mode-1 sigma is 0.75 to
 0.77 mV (232 to 248 e- rms) against 0.59 to 0.67 mV with it off, and 2, 0 and
-8 draws of 1,000 lie beyond 2 mV at tt, slow and fast (at most 2.3 mV). The
-mode-1 sigma of the testbench at slow, 0.78 mV, misses its own 0.7 mV row,
-which stands in signoff/pending.
+8 draws of 1,000 lie beyond 2 mV at tt, slow and fast (at most 2.3 mV), with
+revision A's trim. With revision B the testbench's mode-1 sigma at tt,
+0.74 mV, misses its own 0.7 mV row, which stands in signoff/pending: the
+residuals spread evenly over one trim step, and the step at tt is 2.26 mV.
 
 In mode 1 the resting shaper output sits -0.4 to 9.8 mV from VBL over the
 draws (at most 4.7 mV at tt, 3.2 mV at slow and 9.8 mV at fast), mostly the
@@ -328,7 +342,8 @@ corners (make trim-curve, doc/trim_curve.md).
 ![Trim transfer curve](plots/trim_curve.png)
 
 The decision time is measured from CK to DOUT, each level following 20 mV of
-the other sign (make datasheet).
+the other sign (make datasheet). Every overdrive from 0.5 mV up is decided
+right at both corners, 0.5 mV in 1.44 ns at slow.
 
 ![Decision time against overdrive](plots/decision_curve.png)
 
@@ -400,6 +415,6 @@ wells and guard rings.
 | pt_bias | 3332 | 8330 | estimate from device area |
 | pt_csa | 6330 | 15826 | estimate from device area |
 | pt_shaper | 4400 | 11001 | estimate from device area |
-| pt_disc | | 9191 | drawn, measured by signoff |
+| pt_disc | | 1813 | drawn, measured by signoff |
 | pt_ctrl | | 9052 | routed |
 <!-- area_estimate.py: end -->

@@ -1,15 +1,34 @@
 # Extracted against schematic
 
 pt_disc is the one drawn block. `make compare-extracted`, after a whole
-`make test`, reruns the offset, decision, noise, channel and trim benches with
-pt_disc from its schematic (`signoff sim ... --schematic`, the other blocks are
-schematic in both runs) and compares them with the sign-off run, where pt_disc
-is the merged extracted netlist (Magic, capacitance only). It also reruns the
-crossing configuration's trim bench (ss with bcs passives, ff with wcs
-passives) on the schematic. The table it writes is doc/extracted_table.md;
-this page explains each change above 10 %.
+`make test`, reruns the offset, decision, memory, trim and trim_curve benches
+with pt_disc from its schematic (`signoff sim ... --schematic`, the other
+blocks are schematic in both runs) and compares them with the sign-off run,
+where pt_disc is the merged extracted netlist (Magic, capacitance only). It
+also reruns the crossing configuration's trim and trim_curve benches (ss with
+bcs passives, ff with wcs passives) on the schematic. The table it writes is
+doc/extracted_table.md.
 
-## What the extraction adds
+## Revision B
+
+The comparison was not rerun for the discriminator's revision B, so
+doc/extracted_table.md and the sections after this one still hold revision
+A. The figures below come from single runs made while revision B was drawn;
+each names its schematic, because the input capacitors changed from 100 to 60
+to 30 fF on the way.
+
+| row | corner | schematic | extracted | change | why |
+|---|---|---|---|---|---|
+| decision | slow | 1.27 ns (100 fF input capacitors) | 1.33 ns (30 fF) | +5 % | the latch and preamplifier nodes carry a few fF of wiring each (OUTP and OUTN 12 fF in all, doc/preamp_budget.md); revision A lost 34 % here |
+| memory | slow | -0.12 mV (60 fF) | -0.23 mV (60 fF), -0.17 mV (30 fF) | +92 % | the part of the memory that the extracted core adds is the VTH residue of the INP step (0.08 mV each way on the drawn core), and the input capacitors slow INP's side where its switch is near cut-off; without them the drawn core gave -0.15 mV (notes/failures.md) |
+| kick_vth | fast | 0.10 mV (60 fF) | 0.09 mV (30 fF) | -10 % | less capacitor, less of the INP step held on GN |
+| trim_curve_dnl | slow | 0.18 step (no input capacitors) | 0.16 step (30 fF) | -11 % | the top codes' steps grow on both netlists, because the tail leaves saturation at slow (notes/failures.md); the capacitors and wiring do not take part |
+
+At tt and fast the largest error of any of the 31 steps is 0.08 and 0.03 step
+on the drawn core, against 0.02 on the schematic without the input
+capacitors.
+
+## What the extraction adds (revision A)
 
 Capacitance only: at DC the extracted core is the schematic, device for
 device (LVS match; pt_disc has no resistor or capacitor, drawn or in the
@@ -19,7 +38,7 @@ outputs, the latch inputs: 29 fF on OUTP and 32 fF on OUTN, 5.5 fF of it
 between them (summed from build/extracted/pt_disc_merged.spice); the inputs
 INP and VTH carry 1 to 2 fF.
 
-## Changes above 10 %
+## Changes above 10 % (revision A)
 
 | row | corner | schematic | extracted | change | why |
 |---|---|---|---|---|---|
@@ -34,7 +53,7 @@ ENC and supply current move by less than 0.1 %: the discriminator's input
 switches load the shaper output with nearly the same capacitance drawn or not,
 and capacitance does not change the supply current.
 
-## Trim step error on the extracted core
+## Trim step error on the extracted core (revision A)
 
 At tt and fast the largest deviation of a step between codes 14 and 18 stays
 near 0.02 of a step, as on the schematic. At slow and at the crossing ss with

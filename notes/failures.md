@@ -446,8 +446,8 @@ Each failure met while designing: symptom, cause, fix.
   runs at the typical corner unless it lists its corners. Fix: the three
   mode-1 spread rows list tt, slow and fast, as the offset rows do.
 - Mode-1 sigma with the discriminator's revision B (attempt 4). Symptom:
-  over 20 draws the sigma fell to 0.61 mV at slow and 0.59 at fast, but rose
-  to 0.72 mV at tt (0.65 with revision A). Cause: the step at tt grew from
+  over 20 draws the sigma fell to 0.63 mV at slow and 0.61 at fast, but rose
+  to 0.74 mV at tt (0.65 with revision A). Cause: the step at tt grew from
   2.0 to 2.26 mV (quantisation alone 0.65 mV rms), because the unit was raised
   by 8 % to hold the trim range at ss with bcs passives, where the step is
   lowest; the residuals spread uniformly over about one step. The row stays
