@@ -9,7 +9,7 @@ xckp  CKB  CK   VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * StrongARM, PMOS input
 xmt   TL   CKB  VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4    $ twice revision A: regeneration at 1.08 V, -20 C
-xm1   X1   INN  TL   VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ the preamp's 32 kOhm outputs take its kick, not VTH
+xm1   X1   INN  TL   VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ its kick lands on the 36 kOhm preamp outputs, not on VTH
 xm2   X2   INP  TL   VDD sg13_lv_pmos w=4u l=0.13u ng=2
 xm3   S    R    X1   VDD sg13_lv_pmos w=4u l=0.13u ng=2
 xm4   R    S    X2   VDD sg13_lv_pmos w=4u l=0.13u ng=2

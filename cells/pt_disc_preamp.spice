@@ -9,7 +9,7 @@
 
 * bias and tail
 xmb   IB   IB   VDD VDD sg13_lv_pmos w=5u l=0.5u        $ unit of every PMOS copy, 5 uA
-xmt   TAIL IB   VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4  $ 20 uA, W/L of the old 40/1: same Vdsat, quarter area
+xmt   TAIL IB   VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4  $ 20 uA; 0.1 V of headroom at slow, which the top trim codes squeeze
 
 * input pair
 * Small gate area: an INP step moves TAIL by about half, and TAIL couples
