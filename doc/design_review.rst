@@ -3,7 +3,7 @@ Design review record
 
 The table holds every failing case found by the reviews of the plan (R1 to
 R10), of the landed channel (R11 to R17), of the signed-off channel (R18 to
-R31) and of the plan's power-up sequence (S1), with the fix and the test or
+R32) and of the plan's power-up sequence (S1), with the fix and the test or
 run that covers it. Rows are the ones of ``signoff/pace_tally.toml`` unless a
 configuration is named. An item marked open has no fix yet, and the piece of
 work that will bring it is named beside it.
@@ -177,3 +177,8 @@ work that will bring it is named beside it.
      - medium
      - open: the drawn front end (pt_bias, pt_csa, pt_shaper drawn, with shielding under every capacitor over IN)
      - none yet
+   * - R32
+     - datasheet gave revision A's threshold range and model agreement at 3 fC only
+     - medium
+     - sections 7, 10 give the range (slow fails at 100 mV, typical 250 mV) and model errors at 5, 10 fC
+     - make datasheet, model-linearity

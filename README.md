@@ -79,7 +79,7 @@ controller's rows come from Icarus (RTL) and from the routed layout.
 | trim_range | Trim range, smaller of the two ends, at the shaper output | >= 25 mV | 34.56 | 37.07 | 33.45 | schematic, pt_disc extracted | pace_tally: trim |
 | decision | Latch decision at 1 mV overdrive | <= 3 ns | - | 1.329 | - | schematic, pt_disc extracted | pace_tally: decision |
 | decision_stretch | Latch decision at 1 mV overdrive, stretch | <= 1.5 ns (stretch) | - | 1.329 | - | schematic, pt_disc extracted | pace_tally: decision |
-| model_agreement | Channel model against transistors, peak amplitude | <= 5 % | 0.8933 | 1.007 | 3.062 | model | pace_tally: model |
+| model_agreement | Channel model against transistors, peak amplitude at 3 fC | <= 5 % | 0.8933 | 1.007 | 3.062 | model | pace_tally: model |
 | logic_bench | Controller self-checking bench failures | <= 0 | 0 | - | - | RTL (Icarus) | pace_tally: logic |
 | logic_reset | Unknown outputs after reset | <= 0 | 0 | - | - | RTL (Icarus) | pace_tally: logic |
 | flow_setup | Controller worst setup slack, slow and fast | >= 0 ns | 8.835 | - | - | routed controller | pace_tally: flow |
@@ -180,7 +180,7 @@ Records too long for CI are make targets whose results are committed in doc/:
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | DET | in | detector; positive charge gives a positive pulse at the shaper |
 | IREF | in | 5 uA reference current into the pin; it also sets the trim step (IREF x an rppd) |
-| VTH | in | threshold at the shaper output (baseline ~0.45 V plus the wanted charge times ~20 mV/fC) |
+| VTH | in | threshold at the shaper output (baseline ~0.45 V plus the wanted charge times ~20 mV/fC), within the threshold range of doc/datasheet.md section 7 |
 | CLK | in | 40 MHz frame clock; the latch decides on the rise, the controller takes DOUT on the fall |
 | EN | in | high: calibrate, then count. **EN may rise only 1.5 ms or more after VDD and IREF are valid** (the filtered VREF and the baseline settle within 1.07 ms at slow, benches/powerup.sp) |
 | HIT | out | 1 in the cycle after each decision that found the shaper output above VTH; armed by the first decision below VTH after CAL_DONE |

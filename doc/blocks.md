@@ -236,9 +236,11 @@ or to INP and VBL while CAL is 1 in mode 1. Two NOR gates decode CAL and MODE
 into the select of each calibration pair, and the extra pair keeps the load of
 both inputs equal. Each is about 13 kOhm at slow against 4 fF of pair gate.
 NMOS switches leak no well junction current into the inputs at 85 C. Above
-about 0.6 V (a pulse top far above any threshold) a switch cuts off and holds
-its preamplifier input high until INP comes back. Their charge lands on VCAL,
-a low-impedance buffer output, never on VREF.
+about 0.6 V a switch cuts off: on INP (a pulse top) it holds its
+preamplifier input high until INP comes back, and on VTH it no longer passes
+the threshold, one of the two bounds of the threshold range (datasheet
+section 7). Their charge lands on VCAL, a low-impedance buffer output, never
+on VREF.
 
 ### 7.2 Preamplifier
 
@@ -266,7 +268,9 @@ The pair's bulks sit on their common source for headroom: inputs near 0.47 V
 put the source at about 0.98 V at slow, and the tail keeps 0.1 V. At the trim
 curve's top codes, which trip with INP 37 mV above VTH, that falls to 70 mV,
 and at slow the tail then leaves saturation (the steps there grow by up to
-a quarter).
+a quarter). The small pair needs a large gate-source voltage, so a threshold
+further above the baseline, which raises both inputs, takes the tail out of
+saturation: the other bound of the threshold range.
 
 ### 7.3 Latch
 
