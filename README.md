@@ -47,7 +47,7 @@ A, and the model adds that noise in doc/model_spread.md).
 The table below holds every row of the sign-off configurations with the worst
 value at each corner (and over the 20 mismatch seeds of the offset and spread
 rows, or their sigma where the row says so) from
-the last whole run (`make test` on a clean clone, 45 min wall on 8 cores), as
+the last whole run (`make test` on a clean clone, 73 min wall on 8 cores), as
 written to `build/signoff/<configuration>/spec/values.csv` and turned into this
 table by `scripts/results_table.py` (`make results`). The source column
 says where a figure comes from. Every transistor bench holds pt_disc (at least
@@ -150,8 +150,10 @@ and `signoff/crossings.toml` end SIGNOFF PASS, and `signoff/pace_tally.toml`
 ends SIGNOFF OPEN: its one miss, the mode-1 residual sigma at tt (0.74 mV
 against 0.7), stands in `signoff/pending`, which `make test` prints last.
 
-CI took 44.6 minutes (2,673 s for `make test`) on 8 cores on a clean clone with
-an empty HOME, above its 30-minute aim and within the 45 minutes allowed.
+CI took 73 minutes (4,383 s for `make test`) on 8 cores on a clean clone with
+an empty HOME, above its 30-minute aim and above 45 minutes. An earlier
+clean-clone run of the same circuits and benches gave the same figures in
+44.6 minutes (2,673 s).
 Matrix mode brings 80 runs of the spread bench (about a minute each) and the
 channel bench in mode 1 at three corners (about 10 minutes each, started
 first among the project's own rows). The discriminator's revision B adds the
