@@ -232,8 +232,7 @@ With the discriminator's revision B the range is narrow at slow and typical:
   baseline already fails the 2 mV budget, and the discriminator stops firing
   at 200 mV: from VTH = VREF + 200 mV up it never fires, even with INP tens of
   mV above VTH.
-- At typical, the budget fails at 250 mV, and from there up the drift is well
-  above 0.3 mV.
+- At typical, the budget fails at 250 mV.
 - At fast, the budget holds at every level of the testbench, up to
   VREF + 300 mV.
 
